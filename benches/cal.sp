@@ -1,0 +1,41 @@
+minab calibration from an enable raised during the supply ramp
+
+.model minab_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/minab_trim.vvp"]
+.include ip/minab_analog.spice
+.include ip/minab.spice
+.include benches/calibrated.inc
+
+vsource VSRC 0 {vdd/2}
+
+.control
+save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vground_out) i(vload) i(vsource) i(vsupply) i(vlogic)
+tran 0.1u 65u 0 0.2u
+
+* search time and code
+meas tran en_up when v(en)=0.6 rise=1
+meas tran done_up when v(done)=0.6 rise=1
+let time_us = (done_up - en_up)*1e6
+echo "time_us = $&time_us"
+meas tran bit4 find v(code4) at=60u
+meas tran bit3 find v(code3) at=60u
+meas tran bit2 find v(code2) at=60u
+meas tran bit1 find v(code1) at=60u
+meas tran bit0 find v(code0) at=60u
+let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
+echo "code = $&code"
+
+* idle supply current after the search
+meas tran idd_vdd avg i(vsupply) from=55u to=65u
+meas tran idd_vddd avg i(vlogic) from=55u to=65u
+let idd_ma = -(idd_vdd + idd_vddd)*1e3
+echo "idd_ma = $&idd_ma"
+
+* output device currents for the quiescent measurement
+let current_n = i(vground_out)
+let current_p = i(vground_out) + i(vload) + i(vsource)
+wrdata cal_currents.txt current_n current_p
+let pretrim_start = done_up - 22u
+let pretrim_stop = done_up - 20u
+echo $&pretrim_start $&pretrim_stop > pretrim_window.txt
+.endc
+.end

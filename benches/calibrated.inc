@@ -1,0 +1,35 @@
+* supplies, with VDD ramping under an early enable
+vsupply VDD 0 pwl(0 0 5u {vdd})
+vlogic VDDD 0 {vddd}
+vground_out VSSO 0 0
+
+* reference and bias current
+vmid MID 0 {vdd/2}
+rref MID REF 100
+* give the sink 0.1 V of compliance, since an ideal one finds false operating points
+breference IREF 0 i = 20u*tanh(max(v(IREF), 0)/0.1)
+
+* input through its source impedance
+rsource VSRC VIN 50
+
+* line load to mid supply
+rload OUT LOADMID 300
+vload LOADMID 0 {vdd/2}
+cload OUT 0 150p
+
+* clock and enable through logic buffers
+* give the clock a fixed count of cycles, which covers the search with ten to spare, so no edge slows the signal part of a run
+vclock CLOCKSOURCE 0 pulse(0 {vddd} 2u 5n 5n 495n 1u 45)
+xclockbuffer CLK CLOCKSOURCE VDDD 0 sg13g2_buf_1
+venable ENABLESOURCE 0 pwl(0 0 3u 0 3.005u {vddd})
+xenablebuffer EN ENABLESOURCE VDDD 0 sg13g2_buf_1
+
+xdut VDD 0 VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0 minab
+
+* logic pin loads
+cdone DONE 0 10f
+ccode4 CODE4 0 10f
+ccode3 CODE3 0 10f
+ccode2 CODE2 0 10f
+ccode1 CODE1 0 10f
+ccode0 CODE0 0 10f

@@ -1,0 +1,43 @@
+comparator against 0.1 uA at the sense node
+
+* supply
+vsupply vdd 0 {vdd}
+
+* sense node, 20 uA against 20 uA and the imbalance, each side about 1 Mohm
+isource vdd sense 20u
+rsource vdd sense 1meg
+isink sense 0 20u
+rsink sense 0 1meg
+cwire sense 0 0.5p
+
+* imbalance steps from -0.1 uA to +0.1 uA at 10 us and back at 30 us, 10 ns edges
+iimbalance sense 0 pwl(0 0.1u 10u 0.1u 10.01u -0.1u 30u -0.1u 30.01u 0.1u)
+
+* reference
+vref refsource 0 {vdd/2}
+rref refsource ref 100
+
+* bias from the bias block
+ibias bias 0 10u
+
+vmeter vdd vddcomparator 0
+xdut vddcomparator 0 sense ref out bias comparator
+
+* down level shifter input
+cload out 0 20f
+
+.control
+tran 5n 50u
+let outhalf = v(out) - v(vdd) / 2
+meas tran rise_at when outhalf=0 rise=1 td=10u
+meas tran fall_at when outhalf=0 fall=1 td=30u
+let delay_rise_us = (rise_at - 10u) * 1e6
+let delay_fall_us = (fall_at - 30u) * 1e6
+echo "delay_rise_us = $&delay_rise_us"
+echo "delay_fall_us = $&delay_fall_us"
+* taken with OUT high, where the second stage carries its current
+meas tran idd_avg avg i(vmeter) from=25u to=29u
+let idd_ua = idd_avg * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

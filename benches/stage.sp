@@ -1,0 +1,113 @@
+output stage quiescent current against trim code, drive at the rails, minimum current
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vsso vsso 0 0
+
+* tails as the bias block's plain copies, so each pair loses its range as it would on chip
+itailn tailnref 0 40u
+xtailnref tailnref tailnref vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+xtailn tailn tailnref vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+itailp vdd tailpref 40u
+xtailpref tailpref tailpref 0 0 sg13_hv_nmos w=10u l=2u
+xtailp tailp tailpref 0 0 sg13_hv_nmos w=10u l=2u
+
+* trim code 16, 15, 17, 0 and 31 for 20 us each, 20 ns edges
+vtn4 tn4 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 60u {vdd} 60.02u 0 80u 0 80.02u {vdd})
+vtn3 tn3 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 80u 0 80.02u {vdd})
+vtn2 tn2 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 80u 0 80.02u {vdd})
+vtn1 tn1 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 80u 0 80.02u {vdd})
+vtn0 tn0 0 pwl(0 0 20u 0 20.02u {vdd} 60u {vdd} 60.02u 0 80u 0 80.02u {vdd})
+vtp4 tp4 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 60u 0 60.02u {vdd} 80u {vdd} 80.02u 0)
+vtp3 tp3 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 80u {vdd} 80.02u 0)
+vtp2 tp2 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 80u {vdd} 80.02u 0)
+vtp1 tp1 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 80u {vdd} 80.02u 0)
+vtp0 tp0 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 60u 0 60.02u {vdd} 80u {vdd} 80.02u 0)
+
+* input through 50 ohm, FB on OUT
+vin insrc 0 {vdd/2}
+rin insrc in 50
+
+* line load and the feedback resistor, to a mid-supply source
+rload out mid 300
+cload out 0 150p
+rfeedback out mid 5k
+
+* output forcing for the drive and range runs, open until altered
+vforce force 0 {vdd/2}
+rforce out force 1g
+
+* comparison input held at the trip point
+vsense sense mid 0
+
+xstage vdd 0 vsso in out out sense tailn tailp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 output_stage
+
+.control
+set num_threads=1
+
+* quiescent current against code, M31's current is M32's plus the load's
+tran 20n 100u 0 20n
+let iout = i(vsso)
+let ip = i(vsso) + (v(out) - v(mid))/300 + (v(out) - v(mid))/5e3
+meas tran i16 avg iout from=15u to=20u
+meas tran i15 avg iout from=35u to=40u
+meas tran i17 avg iout from=55u to=60u
+meas tran i0 avg iout from=75u to=80u
+meas tran i31 avg iout from=95u to=100u
+meas tran ip16 avg ip from=15u to=20u
+meas tran ip0 avg ip from=75u to=80u
+meas tran ip31 avg ip from=95u to=100u
+meas tran isense avg i(vsense) from=15u to=20u
+let iq_code16_ua = i16*1e6
+let iq_code0_ua = i0*1e6
+let iq_code31_ua = i31*1e6
+let iqp_code16_ua = ip16*1e6
+let iqp_code0_ua = ip0*1e6
+let iqp_code31_ua = ip31*1e6
+let step_pct = 100*(i15 - i17)/(2*i16)
+let sense_ua = -isense*1e6
+let sense_ratio = i16/(-isense)
+echo "iq_code0_ua = $&iq_code0_ua"
+echo "iq_code16_ua = $&iq_code16_ua"
+echo "iq_code31_ua = $&iq_code31_ua"
+echo "iqp_code0_ua = $&iqp_code0_ua"
+echo "iqp_code16_ua = $&iqp_code16_ua"
+echo "iqp_code31_ua = $&iqp_code31_ua"
+echo "step_pct = $&step_pct"
+echo "sense_ua = $&sense_ua"
+echo "sense_ratio = $&sense_ratio"
+
+* sink at OUT 0.5 V and source at OUT 2.5 V, IN 0.3 V past OUT
+alter rforce 1m
+alter vforce dc = 0.5
+alter vin dc = 0.2
+op
+let sink_ma = i(vsso)*1e3
+echo "sink_ma = $&sink_ma"
+alter vforce dc = 2.5
+alter vin dc = 2.8
+op
+let source_ma = (i(vsso) + i(vforce) + (v(out) - v(mid))/300 + (v(out) - v(mid))/5e3)*1e3
+echo "source_ma = $&source_ma"
+
+* minimum current, OUT held 0.3 V from a rail where one pair has lost its range, IN on OUT
+let vtop = v(vdd) - 0.3
+alter vforce dc = $&vtop
+alter vin dc = $&vtop
+op
+let iq_min_n_ua = i(vsso)*1e6
+set iq_min_n_ua = "$&iq_min_n_ua"
+alter vforce dc = 0.3
+alter vin dc = 0.3
+op
+let iq_min_p_ua = (i(vsso) + i(vforce) + (v(out) - v(mid))/300 + (v(out) - v(mid))/5e3)*1e6
+let iq_min_ua = $iq_min_n_ua
+if iq_min_p_ua < iq_min_ua
+  let iq_min_ua = iq_min_p_ua
+end
+echo "iq_min_n_ua = $iq_min_n_ua"
+echo "iq_min_p_ua = $&iq_min_p_ua"
+echo "iq_min_ua = $&iq_min_ua"
+.endc
+
+.end

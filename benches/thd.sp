@@ -1,0 +1,18 @@
+minab distortion, 1.6 Vpp at 5 kHz after calibration
+
+.model minab_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/minab_trim.vvp"]
+.include ip/minab_analog.spice
+.include ip/minab.spice
+.include benches/calibrated.inc
+
+* 1% more at the source for the 50 ohm ahead of the input resistor
+vsource VSRC 0 sin({vdd/2} 0.808 5k 50u)
+
+* keep the step at 1/200 of a period so the integration error stays under the distortion
+.control
+save v(out)
+tran 0.5u 650u 0 0.5u
+linearize v(out)
+wrdata thd_out.txt v(out)
+.endc
+.end

@@ -1,0 +1,76 @@
+.subckt bias VDD VSS IREF READY TAILIN TAILN TAILP BIASIN BIASCMP ICMP
+
+* every PMOS copy of IREF is built from 1 um fingers at 0.5 uA a finger, so a ratio is a finger count
+* XMREF and XMCOMPARE with their cascodes form one common-centroid array with dummies at both ends,
+* 40 against 40 fingers interleaved, because their ratio sets the trimmed quiescent current
+
+* reference diode, cascoded
+* the diode is closed at the cascode drain, so IREF sits one VSG (about 1 V) below VDD
+* 160 um2 with gm/ID near 5 gives 0.26% current sigma against the comparison copy
+XMREF REFSOURCE IREF VDD VDD sg13_hv_pmos w=40u l=4u ng=40
+XMREFCAS IREF CASCODE REFSOURCE VDD sg13_hv_pmos w=40u l=1u ng=40
+
+* cascode gate
+* XMCASLOW runs near threshold (2.5 uA in W/L of 20), so the copies get a VSD of about one VT (0.5 to 0.8 V),
+* above their saturation voltage and low enough to leave the reference cascode saturated
+* XMCASHIGH runs at the density of the cascodes
+XMCASLOW CASLOW CASLOW VDD VDD sg13_hv_pmos w=20u l=1u ng=10
+XMCASHIGH CASCODE CASCODE CASLOW VDD sg13_hv_pmos w=5u l=1u ng=5
+XMCASSINK CASCODE NGATE VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+
+* comparison current, 40 fingers narrowed to 0.9885 um, 1.15% low
+* that is half of the 2.3% trim step at code 16, so the search leaves the code nearest 400 uA
+XMCOMPARE COMPARESOURCE IREF VDD VDD sg13_hv_pmos w=39.54u l=4u ng=40
+XMCOMPARECAS ICMP CASCODE COMPARESOURCE VDD sg13_hv_pmos w=39.54u l=1u ng=40
+
+* tail copies
+* plain copies, because the input tail keeps only about 0.6 V at ss_cold
+XMTAILIN TAILIN IREF VDD VDD sg13_hv_pmos w=80u l=4u ng=80
+XMTAILN TAILN IREF VDD VDD sg13_hv_pmos w=80u l=4u ng=80
+
+* nmos diode feed
+* keep this copy plain, because the cascode gate hangs on NGATE and a cascoded feed would have a
+* second operating point with no current
+XMFEED NGATE IREF VDD VDD sg13_hv_pmos w=20u l=4u ng=20
+
+* nmos diode and sinks
+* 5 um fingers at 2.5 uA each, gm/ID near 8 so the EA_P tail holds 40 uA down to about 0.25 V
+XMNDIODE NGATE NGATE VSS VSS sg13_hv_nmos w=20u l=4u ng=4
+XMTAILP TAILP NGATE VSS VSS sg13_hv_nmos w=80u l=4u ng=16
+XMBIASIN BIASIN NGATE VSS VSS sg13_hv_nmos w=20u l=4u ng=4
+XMBIASCMP BIASCMP NGATE VSS VSS sg13_hv_nmos w=20u l=4u ng=4
+
+* supply divider, 0.4 of VDD from ten 100 kohm units
+XRTOP1 VDD DIVIDE1 VSS rppd w=0.5u l=48.1u b=3
+XRTOP2 DIVIDE1 DIVIDE2 VSS rppd w=0.5u l=48.1u b=3
+XRTOP3 DIVIDE2 DIVIDE3 VSS rppd w=0.5u l=48.1u b=3
+XRTOP4 DIVIDE3 DIVIDE4 VSS rppd w=0.5u l=48.1u b=3
+XRTOP5 DIVIDE4 DIVIDE5 VSS rppd w=0.5u l=48.1u b=3
+XRTOP6 DIVIDE5 SUPPLYTAP VSS rppd w=0.5u l=48.1u b=3
+XRBOTTOM1 SUPPLYTAP DIVIDE7 VSS rppd w=0.5u l=48.1u b=3
+XRBOTTOM2 DIVIDE7 DIVIDE8 VSS rppd w=0.5u l=48.1u b=3
+XRBOTTOM3 DIVIDE8 DIVIDE9 VSS rppd w=0.5u l=48.1u b=3
+XRBOTTOM4 DIVIDE9 VSS VSS rppd w=0.5u l=48.1u b=3
+
+* supply detector
+* W/L 0.2 at 2 uA is near the zero temperature coefficient point, VGS 0.99 to 1.13 V over the corners,
+* so READY rises between about 2.5 and 2.85 V
+XMSUPPLYLOAD SUPPLYLOW IREF VDD VDD sg13_hv_pmos w=4u l=4u ng=4
+XMSUPPLYSENSE SUPPLYLOW SUPPLYTAP VSS VSS sg13_hv_nmos w=2u l=10u ng=1
+
+* reference detector
+* the IREF copy of 2.5 uA overcomes a pull-up of 0.5 to 1.5 uA, so REFLOW falls only while IREF flows
+XMREFPULLUP REFLOW VSS VDD VDD sg13_hv_pmos w=0.5u l=50u ng=1
+XMREFSENSE REFLOW NGATE VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+
+* ready, high when both detector nodes are low
+XMNORP1 NORSERIES SUPPLYLOW VDD VDD sg13_hv_pmos w=1u l=1u ng=1
+XMNORP2 READYNOR REFLOW NORSERIES VDD sg13_hv_pmos w=1u l=1u ng=1
+XMNORN1 READYNOR SUPPLYLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XMNORN2 READYNOR REFLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XMINV1P READYB READYNOR VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMINV1N READYB READYNOR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMINV2P READY READYB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMINV2N READY READYB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+.ends bias

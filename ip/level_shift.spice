@@ -1,0 +1,45 @@
+.subckt level_shift_up VDD VSS VDDD D TN TP
+
+* complement on the logic supply
+XNI DN D VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ drives one pull-down gate
+XPI DN D VDDD VDDD sg13_hv_pmos w=2u l=0.45u ng=1 $ twice the nmos, 1.08 V leaves the hv pmos little overdrive
+
+* cross-coupled latch on VDD
+* Keep the pull-downs at least ten times the pmos at slow, -40 C, 3.6 V and 1.08 V, or the latch holds its old state.
+XNA NA D VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 $ 1.08 V gate against the full-on pmos
+XNB NB DN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 $ same as XNA
+XPA NA NB VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 $ long and narrow so the pull-down wins
+XPB NB NA VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 $ same as XPA
+
+* output drivers
+XNN TN NA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ 0.3 pF switch gates of bit 4 in a few ns
+XPN TN NA VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ twice the nmos for equal edges
+XNP TP NB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ as XNN
+XPP TP NB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ as XPN
+
+.ends level_shift_up
+
+.subckt level_shift_down VDD VSS VDDD IN OUT
+
+* A first inverter on VDD puts the threshold at mid-supply. The second runs from VDDD, so no logic node sees VDD.
+XNI INB IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, drives one gate
+XPI INB IN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the nmos for a mid-supply threshold
+XNO OUT INB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ one stdcell input and its wire
+XPO OUT INB VDDD VDDD sg13_hv_pmos w=2u l=0.45u ng=1 $ hv gate takes VDD, source and well on VDDD
+
+.ends level_shift_down
+
+.subckt level_shift VDD VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPIN CMPOUT READYIN READYOUT
+
+* trim code up to the K array
+XUP4 VDD VSS VDDD D4 TN4 TP4 level_shift_up
+XUP3 VDD VSS VDDD D3 TN3 TP3 level_shift_up
+XUP2 VDD VSS VDDD D2 TN2 TP2 level_shift_up
+XUP1 VDD VSS VDDD D1 TN1 TP1 level_shift_up
+XUP0 VDD VSS VDDD D0 TN0 TP0 level_shift_up
+
+* comparator and ready flag down to the logic
+XDOWNCMP VDD VSS VDDD CMPIN CMPOUT level_shift_down
+XDOWNREADY VDD VSS VDDD READYIN READYOUT level_shift_down
+
+.ends level_shift

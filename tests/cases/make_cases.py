@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# Generated the wrdata-style inputs beside it for test_thd.py and test_iq.py; rerun to rebuild them.
+
+import math
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+
+def write(name, rows):
+    with open(HERE / name, "w") as handle:
+        for row in rows:
+            handle.write(" ".join(f"{value: .12e}" for value in row) + "\n")
+
+
+def uneven_times(stop, count):
+    # ngspice steps are not uniform, so spread the samples unevenly
+    step = stop / (count - 1)
+    times = [k * step + (0.3 * step * math.sin(1.7 * k) if 0 < k < count - 1 else 0.0)
+             for k in range(count)]
+    return times
+
+
+def sine(t, freq, amplitude, parts, offset=1.5):
+    phase = 2 * math.pi * freq * t
+    value = offset + amplitude * math.sin(phase)
+    for order, share, shift in parts:
+        value += amplitude * share * math.sin(order * phase + shift)
+    return value
+
+
+# thd: 5 kHz, 1.6 Vpp, 1% second and 0.5% third harmonic in the last two periods (-39.03 dBc)
+# A clipped start-up half period comes first, so the whole record must not be used.
+freq = 5e3
+distorted = [(2, 0.01, 0.3), (3, 0.005, 1.1)]
+rows = []
+for t in uneven_times(2.5 / freq, 376):
+    first = sine(t, freq, 0.8, distorted)
+    if t < 0.5 / freq:
+        first = min(first, 1.9)
+    rows.append((t, first, t, sine(t, freq, 0.8, [])))
+write("thd_known.txt", rows)
+
+# a record of one period only, too short for the default two
+write("thd_short.txt", [(t, sine(t, freq, 0.8, distorted)) for t in uneven_times(1.0 / freq, 151)])
+
+# swing: 1 kHz, 2 ms windows at 1.6, 2.0 and 2.2 Vpp, rising and falling
+# THD is -50.5, -41.9 and -30.5 dBc, so at -40 dBc the pick is 2.0 Vpp in both orders.
+freq = 1e3
+steps = [(0.8, [(2, 0.003, 0.0)]), (1.0, [(3, 0.008, 0.5)]), (1.1, [(3, 0.03, 0.5)])]
+for name, order in (("swing_rising.txt", steps), ("swing_falling.txt", steps[::-1])):
+    rows = []
+    for t in uneven_times(6.0 / freq, 385):
+        amplitude, parts = order[min(int(t * freq / 2.0), 2)]
+        rows.append((t, sine(t, freq, amplitude, parts)))
+    write(name, rows)
+
+
+# iq: 40 us records, a 1 mA start-up spike before 10 us, then the idle current with a 1 MHz ripple
+def current(t, idle):
+    if t < 10e-6:
+        return 1e-3
+    return idle + 5e-6 * math.sin(2 * math.pi * 1e6 * t)
+
+
+for name, idle_n, idle_p in (("iq_n_worse.txt", 430e-6, 395e-6), ("iq_p_worse.txt", 410e-6, 362e-6)):
+    times_n = uneven_times(40e-6, 201)
+    times_p = [k * 40e-6 / 200 for k in range(201)]
+    write(name, [(tn, current(tn, idle_n), tp, current(tp, idle_p)) for tn, tp in zip(times_n, times_p)])
+
+# broken inputs
+with open(HERE / "garbled.txt", "w") as handle:
+    for k in range(20):
+        t = k * 2e-6
+        handle.write(f"{t: .6e} {4e-4: .6e} {t: .6e} {4e-4: .6e}\n")
+        if k == 10:
+            handle.write(f"{t: .6e} 4.0e-4 oops 4.0e-4\n")
+
+with open(HERE / "not_finite.txt", "w") as handle:
+    for k in range(20):
+        t = k * 2e-6
+        value = "nan" if k == 7 else f"{4e-4: .6e}"
+        handle.write(f"{t: .6e} {value} {t: .6e} {4e-4: .6e}\n")
