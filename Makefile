@@ -24,7 +24,14 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 sim: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# slow and cold at 3.6 V with VDDD at 1.08 V, then fast and hot at 3.0 V
+crossings: rtl
+	for bench in input bias comparator level_shift stage; do \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=3.6 --samples 0 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=3.0 --samples 0 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ minab calibration from an enable raised during the supply ramp
 .model minab_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/minab_trim.vvp"]
 .include ip/minab_analog.spice
 .include ip/minab.spice
+* enable raised during a 5 us supply ramp, so the search must wait for READY
+.param ramp_time=5u enable_time=3u clock_start=2u
 .include benches/calibrated.inc
 
 vsource VSRC 0 {vdd/2}

@@ -1,5 +1,5 @@
-* supplies, with VDD ramping under an early enable
-vsupply VDD 0 pwl(0 0 5u {vdd})
+* supplies, the deck sets the ramp, enable and clock times
+vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 vlogic VDDD 0 {vddd}
 vground_out VSSO 0 0
 
@@ -19,9 +19,9 @@ cload OUT 0 150p
 
 * clock and enable through logic buffers
 * give the clock a fixed count of cycles, which covers the search with ten to spare, so no edge slows the signal part of a run
-vclock CLOCKSOURCE 0 pulse(0 {vddd} 2u 5n 5n 495n 1u 45)
+vclock CLOCKSOURCE 0 pulse(0 {vddd} {clock_start} 5n 5n 495n 1u 45)
 xclockbuffer CLK CLOCKSOURCE VDDD 0 sg13g2_buf_1
-venable ENABLESOURCE 0 pwl(0 0 3u 0 3.005u {vddd})
+venable ENABLESOURCE 0 pwl(0 0 {enable_time} 0 {enable_time + 5n} {vddd})
 xenablebuffer EN ENABLESOURCE VDDD 0 sg13g2_buf_1
 
 xdut VDD 0 VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0 minab

@@ -28,3 +28,4 @@ vcode0 D0 0 0
 xdut VDD 0 VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 CMP READY minab_analog
 ccompare CMP 0 5f
 cready READY 0 5f
+

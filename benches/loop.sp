@@ -130,25 +130,9 @@ alter cbreak 1e-18
 alter vin dc = 1.5
 tran 0.2u 1.2m 0 0.2u
 
-* two periods after settling, harmonics 2 to 9
-fourier 5k v(out)
+* the stage's own distortion over the last two periods, by meas/thd.py
 linearize v(out)
-let tsample = time
-let window = (tsample ge 0.8e-3)*(tsample lt 1.2e-3)
-let vsample = (v(out) - mean(v(out)*window)/mean(window))*window
-let wt = 2*pi*5e3*tsample
-let c1 = mean(vsample*cos(wt))
-let s1 = mean(vsample*sin(wt))
-let harmonics = 0
-let k = 2
-repeat 8
-  let ck = mean(vsample*cos(k*wt))
-  let sk = mean(vsample*sin(k*wt))
-  let harmonics = harmonics + ck*ck + sk*sk
-  let k = k + 1
-end
-let thd_stage_dbc = 10*log10(harmonics/(c1*c1 + s1*s1))
-echo "thd_stage_dbc = $&thd_stage_dbc"
+wrdata loop_out.txt v(out)
 .endc
 
 .end

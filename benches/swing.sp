@@ -3,6 +3,8 @@ minab output swing at 1 kHz, amplitude stepped within one run
 .model minab_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/minab_trim.vvp"]
 .include ip/minab_analog.spice
 .include ip/minab.spice
+* enable raised during a 5 us supply ramp, so the search must wait for READY
+.param ramp_time=5u enable_time=3u clock_start=2u
 .include benches/calibrated.inc
 
 * 1.6, 2.0, 2.2 and 2.4 Vpp at the output for two periods each, stepped at zero crossings after the search

@@ -1,0 +1,23 @@
+minab calibration after a slow supply ramp, enable raised once VDD has settled
+
+.model minab_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/minab_trim.vvp"]
+.include ip/minab_analog.spice
+.include ip/minab.spice
+* 1 ms supply ramp, enable 2 us after it ends
+.param ramp_time=1m enable_time=1.002m clock_start=1.001m
+.include benches/calibrated.inc
+
+vsource VSRC 0 {vdd/2}
+
+.control
+save v(en) v(done) i(vground_out) i(vload) i(vsource)
+tran 1u 1.065m 0 1u
+meas tran en_up when v(en)=0.6 rise=1
+meas tran done_up when v(done)=0.6 rise=1
+let time_us = (done_up - en_up)*1e6
+echo "time_us = $&time_us"
+let current_n = i(vground_out)
+let current_p = i(vground_out) + i(vload) + i(vsource)
+wrdata ramp_currents.txt current_n current_p
+.endc
+.end

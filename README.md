@@ -1,0 +1,84 @@
+# MINAB
+
+MINAB is a class-AB line driver IP on IHP SG13G2. It drives 2 Vpp into a 300 Ω ∥ 150 pF cable from one 3.0 to 3.6 V supply over -40 to 125 °C, at a quiescent current that a start-up search trims to 400 µA. It runs as an inverting unity-gain stage with two on-chip 5 kΩ rppd resistors about a mid-supply reference, so its input pair never follows the swing. Every analog device is an sg13_hv MOS, a kit rppd resistor or a kit cap_cmim capacitor, and the trim logic is synthesisable SystemVerilog.
+
+The output stage follows section II of "Class-AB Large-Swing CMOS Buffer Amplifier with Controlled Bias Current" (Kih, Chang, Jeong and Kim). Two low-gain error amplifiers each drive one common-source output device and pin its idle current to I_OUT = ½·(W/L)32/(W/L)3·I0. A 5-bit array scales the n-side amplifier's mirror device M13 over K = 0.6 to 1.4. At enable, a successive-approximation search on a 1 MHz clock compares a 1:20 sense copy of the n-side output device with a cascoded copy of the 20 µA reference and freezes the code nearest 400 µA.
+
+```
+            Rf 5k (rppd)
+        +---/\/\/---------------------------+
+VIN -/\/\/-+-> [input_stage] -VA-> [output_stage] --+-- OUT -> 300 Ω ∥ 150 pF
+    Rin 5k |   2-stage Miller   |  EA_N -> M32 (VSSO)|
+REF -------+-> (+)              |  EA_P -> M31       |
+                                |  M32S 1:20 -> SENSE+-----+
+IREF -> [bias] -> tails, 19.8 µA comparison copy -> SENSE  |
+                  [comparator] SENSE against REF -> [level_shift] -> CMP
+CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
+                                 DONE
+```
+
+## Blocks
+
+| Block | File | Contents | Supply current at typical |
+|---|---|---|---|
+| input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 200 µA |
+| output_stage | ip/output_stage.spice | EA_N with the K array, EA_P, M31, M32, M32S, Miller capacitors with MOS nulling resistors | 400 µA in the output pair, 184 µA in the amplifiers, 20 µA sense |
+| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector | 39 µA |
+| comparator | ip/comparator.spice | continuous time, two stages and an inverter | 18 µA |
+| level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, two down shifters | static below 10 nA |
+| feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | 0 at idle |
+| minab_trim | rtl/minab_trim.sv | synchronisers, 8-cycle wait, four cycles a bit, start code 16 | on VDDD |
+
+ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim logic through ngspice's d_cosim with Icarus and drives its outputs with sg13g2_stdcell buffers. Neither is listed as a cell, and the benches include both.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply, source of the output PMOS |
+| VSS | supply | 0 V | analog ground and substrate |
+| VSSO | supply | 0 V | source of the n-side output device alone, so its current can be read and the load current stays out of VSS |
+| VDDD | supply | 1.08 to 1.32 V | logic supply |
+| VIN | input | analog | signal input, into the 5 kΩ input resistor |
+| REF | input | analog | mid-supply reference |
+| OUT | output | analog | line output |
+| IREF | input | analog | 20 µA drawn out of the pin, held near VDD − 1 V by a PMOS diode |
+| CLK | input | VDDD | 1 MHz, may stop once DONE is high, since the code is held without it |
+| EN | input | VDDD | asynchronous, raised only once VDD has reached 3.0 V; low resets the trim to code 16 |
+| DONE | output | VDDD | high once the trim code is frozen |
+| CODE[4:0] | output | VDDD | trim code, for test |
+
+Rising EN starts the search once READY (IREF present and VDD above about 2.7 V) has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
+
+## Results
+
+Every figure below is from the schematic, simulated by `signoff run signoff/minab.toml` at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. No layout has been drawn, so nothing here is extracted.
+
+RESULTS_TABLE
+
+The rows for the model, the logic bench, the reset test, the flow and the two layout rules have no bench yet and stand in signoff/pending with every other part not yet built.
+
+## Use
+
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13 and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the verdict is SIGNOFF OPEN at best.
+
+| Command | What it does |
+|---|---|
+| `make top` | builds the trim logic and runs the whole circuit at typical, printing its figures |
+| `make test` | runs the pytest tests of meas/ and then `signoff run signoff/minab.toml` |
+| `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner |
+| `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
+
+On a fresh machine `bash .ci/run` installs pytest and numpy and calls `make test`. CI_TIME_SENTENCE
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| ip/ | one hand-written subcircuit a block, and the two wiring cells |
+| rtl/ | the trim logic and its d_cosim wrapper |
+| benches/ | ngspice decks, one a bench, and the two fixtures they share |
+| meas/ | THD and quiescent-current measurements used by the benches |
+| tests/ | pytest tests of meas/, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| signoff/ | the configuration, the copy of the specification's limits and the pending list |
+| doc/ | the design review table and a note for each design failure met |
