@@ -54,7 +54,22 @@ Rising EN starts the search once READY (IREF present and VDD above about 2.7 V) 
 
 Every figure below is from the schematic, simulated by `signoff run signoff/minab.toml` at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. No layout has been drawn, so nothing here is extracted.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Closed-loop gain error, 2 Vpp at 1 kHz after calibration (%) | ≤ 1 | 0.0014 | 0.0011 | 0.0019 | 0.0010 | 0.0015 |
+| Phase margin of the application loop (°) | ≥ 50 | 80.6 | 83.0 | 81.0 | 80.7 | 79.4 |
+| Open-loop DC gain (dB) | ≥ 70 | 105.7 | 106.3 | 103.4 | 107.1 | 104.3 |
+| Quiescent current after calibration, worse device (µA) | 368 to 432 | 398.7 | 400.2 | 403.1 | 396.5 | 398.3 |
+| Calibration time from EN (µs) | ≤ 40 | 31.0 | 31.0 | 31.0 | 30.0 | 30.0 |
+| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -87.9 | -87.0 | -83.3 | -90.5 | -85.4 |
+| Swing at -40 dBc, 1 kHz, VDD 3.0 V (Vpp) | ≥ 2.0 | 2.40 | 2.40 | 2.20 | 2.40 | 2.20 |
+| Output noise at 10 kHz (nV/√Hz) | ≤ 60 | 36.5 | 31.0 | 47.0 | 29.3 | 44.6 |
+| Supply current after calibration (mA) | ≤ 1.6 | 0.866 | | | | |
+| Phase margin of the output-stage loops, worst of idle and ±3.5 mA (°) | ≥ 45 | 61.0 | 56.6 | 67.3 | 52.6 | 62.4 |
+| Quiescent current at the start code, before the search (µA) | printed | 416.7 | 366.7 | 365.2 | 486.7 | 454.2 |
+| PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 105.3 | 107.0 | 104.0 | 104.1 | 99.8 |
+
+With fixed-seed mismatch at typical (10 samples), the calibrated quiescent current lies between 391.0 and 417.3 µA, the pre-trim current spreads by 7.2% (sigma over mean), and the input offset has a sigma of 0.25 mV against the stretch limit of 2 mV. The project's own row for a 1 ms supply ramp with EN raised once VDD has settled trims to 400.2 µA at ss_cold. The swing bench steps the output through 1.6, 2.0, 2.2 and 2.4 Vpp, so its figure is the largest of those steps that holds -40 dBc. At ss_cold the AC benches reach their operating point through ngspice's transient fallback.
 
 The rows for the model, the logic bench, the reset test, the flow and the two layout rules have no bench yet and stand in signoff/pending with every other part not yet built.
 
@@ -69,7 +84,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
 
-On a fresh machine `bash .ci/run` installs pytest and numpy and calls `make test`. CI_TIME_SENTENCE
+On a fresh machine `bash .ci/run` installs pytest and numpy and calls `make test`. On the 8-core machine of this project the whole CI run took 6.5 minutes, of which the specification's rows took 282 s and the two planted faults 97 s.
 
 ## Files
 
