@@ -1,25 +1,9 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from measure import CASES, figures, run as run_script
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(ROOT / "meas" / "iq.py"), *map(str, args)],
-                          capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return run_script("iq.py", *args)
 
 
 def test_known_currents():

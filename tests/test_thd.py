@@ -1,26 +1,11 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
+from measure import CASES, figures, run as run_script
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 WINDOWS = "0:2e-3,2e-3:4e-3,4e-3:6e-3"
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(ROOT / "meas" / "thd.py"), *map(str, args)],
-                          capture_output=True, text=True, cwd=ROOT)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return run_script("thd.py", *args)
 
 
 def test_known_thd():
