@@ -25,16 +25,20 @@ XMCOMPARECAS ICMP CASCODE COMPARESOURCE VDD sg13_hv_pmos w=39.54u l=1u ng=40
 
 * tail copies
 * plain copies, because the input tail keeps only about 0.6 V at ss_cold
+* 80 fingers give each tail its 40 uA
 XMTAILIN TAILIN IREF VDD VDD sg13_hv_pmos w=80u l=4u ng=80
 XMTAILN TAILN IREF VDD VDD sg13_hv_pmos w=80u l=4u ng=80
 
 * nmos diode feed
 * keep this copy plain, because the cascode gate hangs on NGATE and a cascoded feed would have a
 * second operating point with no current
+* 20 fingers feed the nmos diode 10 uA
 XMFEED NGATE IREF VDD VDD sg13_hv_pmos w=20u l=4u ng=20
 
 * nmos diode and sinks
 * 5 um fingers at 2.5 uA each, gm/ID near 8 so the EA_P tail holds 40 uA down to about 0.25 V
+* XMBIASIN and XMBIASCMP sink 10 uA each into the input-stage and comparator diodes
+* XMCASSINK is one finger at 2.5 uA for the cascode gate
 XMNDIODE NGATE NGATE VSS VSS sg13_hv_nmos w=20u l=4u ng=4
 XMTAILP TAILP NGATE VSS VSS sg13_hv_nmos w=80u l=4u ng=16
 XMBIASIN BIASIN NGATE VSS VSS sg13_hv_nmos w=20u l=4u ng=4
@@ -64,6 +68,7 @@ XMREFPULLUP REFLOW VSS VDD VDD sg13_hv_pmos w=0.5u l=50u ng=1
 XMREFSENSE REFLOW NGATE VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 
 * ready, high when both detector nodes are low
+* near-minimum static gates, since they switch only at power-up
 XMNORP1 NORSERIES SUPPLYLOW VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XMNORP2 READYNOR REFLOW NORSERIES VDD sg13_hv_pmos w=1u l=1u ng=1
 XMNORN1 READYNOR SUPPLYLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1

@@ -22,6 +22,7 @@ XMMIRROR FIRST MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMSECOND SECOND FIRST VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 
 * output inverter
+* pmos twice the nmos for a mid-supply threshold, small because it drives one shifter gate
 XMINVP OUT SECOND VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMINVN OUT SECOND VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 

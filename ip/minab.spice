@@ -13,6 +13,7 @@ alogic [logic_compare logic_ready logic_enable logic_clock] [logic_done logic_co
 abridge_out [logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_done] [Q0 Q1 Q2 Q3 Q4 QDONE] minab_logic_out
 
 * output drivers
+* buf_2 drives a level shifter and a pin buffer, buf_1 keeps the pin load off the trim code
 xdrive0 D0 Q0 VDDD VSS sg13g2_buf_2
 xdrive1 D1 Q1 VDDD VSS sg13g2_buf_2
 xdrive2 D2 Q2 VDDD VSS sg13g2_buf_2

@@ -19,17 +19,19 @@ CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
 
 ## Blocks
 
-| Block | File | Contents | Supply current at typical |
+| Block | File | Contents | Current from VDD at the start code (µA) |
 |---|---|---|---|
-| input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 200 µA |
-| output_stage | ip/output_stage.spice | EA_N with the K array, EA_P, M31, M32, M32S, Miller capacitors with MOS nulling resistors | 400 µA in the output pair, 184 µA in the amplifiers, 20 µA sense |
-| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector | 39 µA |
-| comparator | ip/comparator.spice | continuous time, two stages and an inverter | 18 µA |
-| level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, two down shifters | static below 10 nA |
-| feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | 0 at idle |
+| input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 165.8 |
+| output_stage | ip/output_stage.spice | EA_N with the K array, EA_P, M31, M32, M32S, Miller capacitors with MOS nulling resistors | 562.3, of which 416.7 in M31 and M32 |
+| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector | 138.8 |
+| comparator | ip/comparator.spice | continuous time, two stages and an inverter | 14.5 |
+| level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, two down shifters | below 0.001 |
+| feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | none |
 | minab_trim | rtl/minab_trim.sv | synchronisers, 8-cycle wait, four cycles a bit, start code 16 | on VDDD |
 
-ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim logic through ngspice's d_cosim with Icarus and drives its outputs with sg13g2_stdcell buffers. Neither is listed as a cell, and the benches include both.
+The block currents are from the supply bench (`make sim BENCH=supply`), an operating point of the schematic at tt, 3.3 V and 27 °C with the trim held at the start code and each block on its own branch of VDD, 881.3 µA in all. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
+
+ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim logic through ngspice's d_cosim with Icarus and drives its outputs with sg13g2_stdcell buffers. Neither is listed as a cell, and the benches of the whole circuit include both.
 
 ## Ports
 
@@ -69,7 +71,7 @@ Every figure below is from the schematic, simulated by `signoff run signoff/mina
 | Quiescent current at the start code, before the search (µA) | printed | 416.7 | 366.7 | 365.2 | 486.7 | 454.2 |
 | PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 105.3 | 107.0 | 104.0 | 104.1 | 99.8 |
 
-With fixed-seed mismatch at typical (10 samples), the calibrated quiescent current lies between 391.0 and 417.3 µA, the pre-trim current spreads by 7.2% (sigma over mean), and the input offset has a sigma of 0.25 mV against the stretch limit of 2 mV. The project's own row for a 1 ms supply ramp with EN raised once VDD has settled trims to 400.2 µA at ss_cold. The swing bench steps the output through 1.6, 2.0, 2.2 and 2.4 Vpp, so its figure is the largest of those steps that holds -40 dBc. At ss_cold the AC benches reach their operating point through ngspice's transient fallback.
+With fixed-seed mismatch at typical (10 samples), the calibrated quiescent current lies between 391.0 and 417.3 µA, the pre-trim current spreads by 7.2% (sigma over mean), and the input offset has a sigma of 0.25 mV against the stretch limit of 2 mV. The project's own row for a 1 ms supply ramp with EN raised once VDD has settled trims to 400.2 µA at ss_cold. The swing bench steps the output through 1.6, 2.0, 2.2 and 2.4 Vpp, so its figure is the largest of those steps that holds -40 dBc.
 
 The rows for the model, the logic bench, the reset test, the flow and the two layout rules have no bench yet and stand in signoff/pending with every other part not yet built.
 
