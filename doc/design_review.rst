@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A free-running 1 MHz clock makes each simulated millisecond cost 30 to 60 s, and the swing bench 6 to 12 minutes a corner.
      - degrades the CI time
      - The clock has a fixed count of 45 cycles and the swing bench steps its amplitude within one run.
-     - whole CI run, 6.5 minutes on 8 cores.
+     - whole CI run, 4.4 minutes on 8 cores, clean clone with an empty HOME.
    * - S1
      - With EN raised early and VDD ramping to 3.0 V over 1 ms at ss_cold, READY rises near 2.7 V and the search ends below 2.8 V, where the input and EA tails have lost headroom, so the frozen code is wrong once VDD settles.
      - blocks iq_calibrated in that order of power-up

@@ -86,7 +86,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
 
-On a fresh machine `bash .ci/run` installs pytest and numpy and calls `make test`. On the 8-core machine of this project the whole CI run took 6.5 minutes, of which the specification's rows took 282 s and the two planted faults 97 s.
+On a fresh machine `bash .ci/run` installs pytest and numpy and calls `make test`. On the 8-core machine of this project the whole CI run took 4.4 minutes, of which the specification's rows took 198 s and the two planted faults 58 s.
 
 ## Files
 
