@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification, and again by a second reading of the plan. Each case below is a concrete operating point that the plan failed. The table keeps the case, its severity, the change that answers it and the run that covers it today. Figures come from ``signoff run signoff/minab.toml`` on the schematic (no layout is drawn yet) unless a block bench is named, and the runs named ``signoff sim`` were made once outside CI.
+Cases R1 to R11 are those of the MINAB plan review, found by reading and hand calculation before any circuit was designed. Case S1 comes from a second reading of the plan. Each case below is a concrete operating point that the plan failed. The table keeps the case, its severity, the change that answers it and the run that covers it today. Figures come from ``signoff run signoff/minab.toml`` on the schematic (no layout is drawn yet) unless a block bench is named, and the runs named ``signoff sim`` were made once outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - Up shifters sized at ss_cold and 3.0 V can stick at slow, -40 C, 3.6 V and 1.08 V, where the cross-coupled PMOS are strongest.
      - degrades margin, can freeze a bit
      - The latch PMOS are 0.5/4 against 4/0.45 pull-downs, about thirteen times weaker in that case.
-     - level_shift bench with signoff sim at ss_cold and 3.6 V, 2.55 ns rising and 5.49 ns falling.
+     - level_shift bench with signoff sim at ss_cold (-40 C, VDDD 1.08 V) and VDD 3.6 V, 2.55 ns rising and 5.49 ns falling.
    * - R11
      - A free-running 1 MHz clock makes each simulated millisecond cost 30 to 60 s, and the swing bench 6 to 12 minutes a corner.
      - degrades the CI time
@@ -71,4 +71,4 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - With EN raised early and VDD ramping to 3.0 V over 1 ms at ss_cold, READY rises near 2.7 V and the search ends below 2.8 V, where the input and EA tails have lost headroom, so the frozen code is wrong once VDD settles.
      - blocks iq_calibrated in that order of power-up
      - EN may rise only once VDD has reached 3.0 V, which the port table states. READY stays a guard: if it falls before DONE the search restarts from the start code.
-     - The project's own row iq_calibrated_slow_ramp (ramp bench, 1 ms ramp, EN raised after it, ss_cold) trims to 400.2 uA. The READY restart was shown in Icarus and d_cosim runs of the logic alone. The early-EN case with a 1 ms ramp has not been simulated, since the port table rules it out.
+     - The project's own row iq_calibrated_slow_ramp (ramp bench, 1 ms ramp, EN raised after it, ss_cold) trims to 400.2 uA. An Icarus run of the logic alone, outside CI, showed the restart: READY falling in the middle of the search put the code back to 16 with DONE low, and the search then ran to its end. The early-EN case with a 1 ms ramp has not been simulated, since the port table rules it out.
