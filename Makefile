@@ -26,12 +26,9 @@ signoff: rtl
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# slow and cold at 3.6 V with VDDD at 1.08 V, then fast and hot at 3.0 V
+# the block benches at the crossings of the specification's ranges, outside CI
 crossings: rtl
-	for bench in input bias comparator level_shift stage; do \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=3.6 --samples 0 || exit 1; \
-	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=3.0 --samples 0 || exit 1; \
-	done
+	signoff run signoff/crossings.toml
 
 clean:
 	rm -rf build

@@ -3,10 +3,11 @@ bias block currents and ready
 * supply
 vsupply vdd 0 {vdd}
 
-* reference drawn out of the pin
-* the sink is given a compliance of about 0.1 V so that the operating point and the ramp converge
+* reference drawn out of the pin by a kit nmos mirror, as in the whole-circuit benches
 vreference iref irefsink 0
-breference irefsink 0 i = 20u * tanh(max(v(irefsink), 0) / 0.1)
+ireference 0 refdiode 20u
+xreferencediode refdiode refdiode 0 0 sg13_hv_nmos w=40u l=10u ng=4
+xreferencesink irefsink refdiode 0 0 sg13_hv_nmos w=40u l=10u ng=4
 
 * the blocks' nodes at their operating voltages, the tails where the input tail sits at ss_cold
 vtailin tailin 0 {vdd/2 + 0.85}
@@ -21,7 +22,7 @@ cready ready 0 20f
 
 * slow supply ramp, up then down, with the outputs on resistors near their working voltages
 vramp vddramp 0 pwl(0 0 1m {vdd} 1.2m {vdd} 2.2m 0)
-breferencer irefr 0 i = 20u * tanh(max(v(irefr), 0) / 0.1)
+xreferencesinkr irefr refdiode 0 0 sg13_hv_nmos w=40u l=10u ng=4
 rtailinr tailinr 0 60k
 rtailnr tailnr 0 60k
 rtailpr vddramp tailpr 25k

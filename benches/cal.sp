@@ -4,8 +4,9 @@ minab calibration from an enable raised during the supply ramp
 .include ip/minab_analog.spice
 .include ip/minab.spice
 * enable raised during a 5 us supply ramp, so the search must wait for READY
-.param ramp_time=5u enable_time=3u clock_start=2u
+.param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 .include benches/calibrated.inc
+vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 
 vsource VSRC 0 {vdd/2}
 

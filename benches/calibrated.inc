@@ -1,13 +1,15 @@
-* supplies, the deck sets the ramp, enable and clock times
-vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
+* logic supply, the deck sets VDD with its ramp, and the enable, clock and reference
 vlogic VDDD 0 {vddd}
 vground_out VSSO 0 0
 
-* reference and bias current
+* mid-supply reference
 vmid MID 0 {vdd/2}
 rref MID REF 100
-* give the sink 0.1 V of compliance, since an ideal one finds false operating points
-breference IREF 0 i = 20u*tanh(max(v(IREF), 0)/0.1)
+
+* bias current drawn out of the pin by a kit nmos mirror, large so its own mismatch stays near 0.2%
+ireference 0 REFDIODE {iref_current}
+xreferencediode REFDIODE REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
+xreferencesink IREF REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
 
 * input through its source impedance
 rsource VSRC VIN 50
@@ -19,7 +21,7 @@ cload OUT 0 150p
 
 * clock and enable through logic buffers
 * give the clock a fixed count of cycles, which covers the search with ten to spare, so no edge slows the signal part of a run
-vclock CLOCKSOURCE 0 pulse(0 {vddd} {clock_start} 5n 5n 495n 1u 45)
+vclock CLOCKSOURCE 0 pulse(0 {vddd} {clock_start} 5n 5n 495n 1u {clock_cycles})
 xclockbuffer CLK CLOCKSOURCE VDDD 0 sg13g2_buf_1
 venable ENABLESOURCE 0 pwl(0 0 {enable_time} 0 {enable_time + 5n} {vddd})
 xenablebuffer EN ENABLESOURCE VDDD 0 sg13g2_buf_1

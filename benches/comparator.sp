@@ -21,7 +21,7 @@ rref refsource ref 100
 ibias bias 0 10u
 
 vmeter vdd vddcomparator 0
-xdut vddcomparator 0 sense ref out bias comparator
+xdut vddcomparator 0 sense ref out bias vddcomparator comparator
 
 * down level shifter input
 cload out 0 20f

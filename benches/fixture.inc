@@ -3,11 +3,14 @@ vsupply VDD 0 dc {vdd} ac {supply_ac}
 vlogic VDDD 0 {vddd}
 vground_out VSSO 0 0
 
-* reference and bias current
+* mid-supply reference
 vmid MID 0 {vdd/2}
 rref MID REF 100
-* give the sink 0.1 V of compliance, since an ideal one finds false operating points
-breference IREF 0 i = 20u*tanh(max(v(IREF), 0)/0.1)
+
+* bias current drawn out of the pin by a kit nmos mirror, large so its own mismatch stays near 0.2%
+ireference 0 REFDIODE 20u
+xreferencediode REFDIODE REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
+xreferencesink IREF REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
 
 * input through its source impedance
 vsource VSRC 0 dc {vdd/2} ac {input_ac}

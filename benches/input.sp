@@ -13,16 +13,22 @@ rsignal signal inp 50
 rhold out inn 1g
 chold inn ref 1
 
-* bias from the bias block
-* the sources are given a compliance of about 0.1 V like the copies they stand for, because an ideal
-* tail source lets the operating point settle with TAIL far below ground
-btail vdd tail i = 40u * tanh(max(v(vdd) - v(tail), 0) / 0.1)
-bbias bias 0 i = 10u * tanh(max(v(bias), 0) / 0.1)
+* bias as the bias block gives it, from kit mirrors of the same sizes
+* the tail copy is plain like XMTAILIN, so the tail loses headroom at low supply as it does on chip
+itailref tailref 0 40u
+xtailref tailref tailref vdd vdd sg13_hv_pmos w=80u l=4u ng=80
+xtail tail tailref vdd vdd sg13_hv_pmos w=80u l=4u ng=80
+ibiasref 0 biasref 10u
+xbiasref biasref biasref 0 0 sg13_hv_nmos w=20u l=4u ng=4
+xbias bias biasref 0 0 sg13_hv_nmos w=20u l=4u ng=4
 
 xdut vdd 0 inp inn out tail bias input_stage
 
 * the output stage's error amplifier gates
 cload out 0 2p
+
+* start the operating point near mid supply, because from zero the solver can settle with TAIL hundreds of volts below ground
+.nodeset v(tail)={vdd/2 + 0.9} v(out)={vdd/2} v(inn)={vdd/2}
 
 .control
 op

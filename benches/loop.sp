@@ -44,7 +44,7 @@ rfeedback out mid 5k
 * comparison input held at the trip point
 vsense sense mid 0
 
-xstage vdd 0 vsso in fb out sense tailn tailp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 output_stage
+xstage vdd 0 vsso in fb out sense tailn tailp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vdd output_stage
 
 .control
 set num_threads=1

@@ -4,8 +4,9 @@ minab calibration after a slow supply ramp, enable raised once VDD has settled
 .include ip/minab_analog.spice
 .include ip/minab.spice
 * 1 ms supply ramp, enable 2 us after it ends
-.param ramp_time=1m enable_time=1.002m clock_start=1.001m
+.param ramp_time=1m enable_time=1.002m clock_start=1.001m clock_cycles=45 iref_current=20u
 .include benches/calibrated.inc
+vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 
 vsource VSRC 0 {vdd/2}
 

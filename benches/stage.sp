@@ -40,7 +40,7 @@ rforce out force 1g
 * comparison input held at the trip point
 vsense sense mid 0
 
-xstage vdd 0 vsso in out out sense tailn tailp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 output_stage
+xstage vdd 0 vsso in out out sense tailn tailp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vdd output_stage
 
 .control
 set num_threads=1
@@ -77,8 +77,22 @@ echo "step_pct = $&step_pct"
 echo "sense_ua = $&sense_ua"
 echo "sense_ratio = $&sense_ratio"
 
-* sink at OUT 0.5 V and source at OUT 2.5 V, IN 0.3 V past OUT
+* both amplifiers' gains at code 16, OUT held at mid supply and IN moved by 1 mV
 alter rforce 1m
+op
+let ngate_rest = v(xstage.ngate)
+let pgate_rest = v(xstage.pgate)
+set ngate_rest = "$&ngate_rest"
+set pgate_rest = "$&pgate_rest"
+let vstep = v(mid) + 1m
+alter vin dc = $&vstep
+op
+let gain_n = (v(xstage.ngate) - $ngate_rest)/1m
+let gain_p = (v(xstage.pgate) - $pgate_rest)/1m
+echo "gain_n = $&gain_n"
+echo "gain_p = $&gain_p"
+
+* sink at OUT 0.5 V and source at OUT 2.5 V, IN 0.3 V past OUT
 alter vforce dc = 0.5
 alter vin dc = 0.2
 op

@@ -4,8 +4,9 @@ minab distortion, 1.6 Vpp at 5 kHz after calibration
 .include ip/minab_analog.spice
 .include ip/minab.spice
 * enable raised during a 5 us supply ramp, so the search must wait for READY
-.param ramp_time=5u enable_time=3u clock_start=2u
+.param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 .include benches/calibrated.inc
+vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 
 * 1% more at the source for the 50 ohm ahead of the input resistor
 vsource VSRC 0 sin({vdd/2} 0.808 5k 50u)

@@ -4,20 +4,39 @@ minab whole circuit, 2 Vpp at 1 kHz after calibration
 .include ip/minab_analog.spice
 .include ip/minab.spice
 * enable raised during a 5 us supply ramp, so the search must wait for READY
-.param ramp_time=5u enable_time=3u clock_start=2u
+.param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 .include benches/calibrated.inc
+vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 
 * 2 Vpp at the output, held at mid supply until the search is done
 * the 50 ohm source takes 1% of the swing ahead of the 5 kohm input resistor
 vsource VSRC 0 sin({vdd/2} 1.01 1k 50u)
 
 .control
-save v(vin) v(out) v(done)
+save v(vin) v(out)
 tran 0.2u 2.05m 0 1u
 meas tran vin_pp pp v(vin) from=1.05m to=2.05m
 meas tran out_pp pp v(out) from=1.05m to=2.05m
-let gain_error_pct = abs(out_pp/vin_pp - 1)*100
+set swing = "$&out_pp"
+
+* signed gain by least squares over the last period, so an output that is not inverted or is shifted fails
+linearize v(vin) v(out)
+let inside = time ge 1.05m
+let vin_mean = mean(v(vin)*inside)/mean(inside)
+let out_mean = mean(v(out)*inside)/mean(inside)
+let vin_ac = (v(vin) - vin_mean)*inside
+let out_ac = (v(out) - out_mean)*inside
+let gain = mean(vin_ac*out_ac)/mean(vin_ac*vin_ac)
+let residual = out_ac - gain*vin_ac
+let fit_error_pct = 100*sqrt(mean(residual*residual)/mean(out_ac*out_ac))
+let shift_mv = (out_mean - vin_mean)*1e3
+echo "gain = $&gain"
+echo "shift_mv = $&shift_mv"
+echo "fit_error_pct = $&fit_error_pct"
+
+* the error against -1, with any shift of more than 1% of the swing added
+let shift_pct = 100*abs(out_mean - vin_mean)/$swing
+let gain_error_pct = abs(gain + 1)*100 + (shift_pct gt 1)*shift_pct
 echo "gain_error_pct = $&gain_error_pct"
-meas tran done_v find v(done) at=1m
 .endc
 .end

@@ -18,10 +18,10 @@ XMCASLOW CASLOW CASLOW VDD VDD sg13_hv_pmos w=20u l=1u ng=10
 XMCASHIGH CASCODE CASCODE CASLOW VDD sg13_hv_pmos w=5u l=1u ng=5
 XMCASSINK CASCODE NGATE VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 
-* comparison current, 40 fingers narrowed to 0.9885 um, 1.15% low
-* that is half of the 2.3% trim step at code 16, so the search leaves the code nearest 400 uA
-XMCOMPARE COMPARESOURCE IREF VDD VDD sg13_hv_pmos w=39.54u l=4u ng=40
-XMCOMPARECAS ICMP CASCODE COMPARESOURCE VDD sg13_hv_pmos w=39.54u l=1u ng=40
+* comparison current, 40 fingers narrowed to 0.99 um, 1% low
+* that is about half of the 2.4 to 2.8% trim step at code 16, so the search leaves the code nearest 400 uA
+XMCOMPARE COMPARESOURCE IREF VDD VDD sg13_hv_pmos w=39.6u l=4u ng=40
+XMCOMPARECAS ICMP CASCODE COMPARESOURCE VDD sg13_hv_pmos w=39.6u l=1u ng=40
 
 * tail copies
 * plain copies, because the input tail keeps only about 0.6 V at ss_cold

@@ -1,4 +1,4 @@
-.subckt comparator VDD VSS INP INN OUT BIAS
+.subckt comparator VDD VSS INP INN OUT BIAS READY
 
 * bias diode and copies
 * 2 um fingers at 2 uA each, so a current is a finger count, 18 uA in all
@@ -20,6 +20,10 @@ XMMIRROR FIRST MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 * second stage
 * twice the mirror at twice its current, so FIRST rests near the mirror voltage
 XMSECOND SECOND FIRST VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+
+* hold while the bias is missing
+* pull SECOND to VDD while READY is low, or it floats near mid-supply and the inverter draws 80 uA at ff_hot
+XMHOLD SECOND READY VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 
 * output inverter
 * pmos twice the nmos for a mid-supply threshold, small because it drives one shifter gate

@@ -2,9 +2,9 @@
 
 xfeedback VIN SUM OUT VSS feedback
 xinput VDD VSS REF SUM VA TAILIN BIASIN input_stage
-xoutput VDD VSS VSSO VA OUT OUT SENSE TAILN TAILP TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 output_stage
+xoutput VDD VSS VSSO VA OUT OUT SENSE TAILN TAILP TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 READYA output_stage
 xbias VDD VSS IREF READYA TAILIN TAILN TAILP BIASIN BIASCMP SENSE bias
-xcomparator VDD VSS SENSE REF CMPA BIASCMP comparator
+xcomparator VDD VSS SENSE REF CMPA BIASCMP READYA comparator
 xshift VDD VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPA CMP READYA READY level_shift
 
 * wire load estimates

@@ -14,6 +14,7 @@ module minab_trim (
     logic [1:0] en_sync;
     logic [1:0] ready_sync;
     logic [1:0] cmp_sync;
+    logic       ready_clear;
     logic       run;
     logic       waiting;
     logic [2:0] count;
@@ -23,14 +24,23 @@ module minab_trim (
     // EN clears all three at once; its own pair releases the search reset on a clock edge.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            en_sync    <= '0;
-            ready_sync <= '0;
-            cmp_sync   <= '0;
+            en_sync  <= '0;
+            cmp_sync <= '0;
         end else begin
-            en_sync    <= {en_sync[0], 1'b1};
-            ready_sync <= {ready_sync[0], ready};
-            cmp_sync   <= {cmp_sync[0], cmp};
+            en_sync  <= {en_sync[0], 1'b1};
+            cmp_sync <= {cmp_sync[0], cmp};
         end
+    end
+
+    // READY clears its pair at once, so a dip shorter than a clock period still restarts the search.
+    // The clamp that READY drives in the output stage spoils any decision taken during the dip.
+    assign ready_clear = en & ready;
+
+    always_ff @(posedge clk or negedge ready_clear) begin
+        if (!ready_clear)
+            ready_sync <= '0;
+        else
+            ready_sync <= {ready_sync[0], 1'b1};
     end
 
     assign run = en_sync[1];

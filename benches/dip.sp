@@ -1,0 +1,33 @@
+minab calibration through a short supply dip during the search
+
+.model minab_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/minab_trim.vvp"]
+.include ip/minab_analog.spice
+.include ip/minab.spice
+* enable during the ramp as in the cal bench, clock run 40 cycles past the dip
+.param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=62 iref_current=20u
+.include benches/calibrated.inc
+
+* VDD falls to 2.0 V for 0.3 us in the middle of the bit 2 decision, below READY's threshold of 2.5 to 2.85 V
+.param dip_start=22.3u
+vsupply VDD 0 pwl(0 0 {ramp_time} {vdd} {dip_start} {vdd} {dip_start + 20n} 2.0 {dip_start + 0.3u} 2.0 {dip_start + 0.32u} {vdd})
+
+vsource VSRC 0 {vdd/2}
+
+.control
+save v(en) v(done) v(xdut.ready) i(vground_out) i(vload) i(vsource)
+tran 0.1u 80u 0 0.2u
+
+* time from READY's last return to the frozen code
+meas tran ready_down when v(xdut.ready)=0.5 fall=1 td=10u
+meas tran ready_up when v(xdut.ready)=0.5 rise=last
+meas tran done_up when v(done)=0.5 rise=last
+let restarted = ready_up gt 10u
+echo "restarted = $&restarted"
+let time_us = (done_up - ready_up)*1e6
+echo "time_us = $&time_us"
+
+let current_n = i(vground_out)
+let current_p = i(vground_out) + i(vload) + i(vsource)
+wrdata dip_currents.txt current_n current_p
+.endc
+.end

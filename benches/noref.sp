@@ -1,0 +1,29 @@
+minab supply current and trim state with the bias current missing
+
+.model minab_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/minab_trim.vvp"]
+.include ip/minab_analog.spice
+.include ip/minab.spice
+* enable raised during a 5 us supply ramp with IREF left open
+.param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=0
+.include benches/calibrated.inc
+vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
+
+vsource VSRC 0 {vdd/2}
+
+.control
+save v(done) v(out) v(vddd) i(vsupply)
+tran 0.1u 50u 0 0.2u
+
+* supply current once the clock has run out
+meas tran idd_vdd avg i(vsupply) from=40u to=50u
+let vdd_ma = -idd_vdd*1e3
+echo "vdd_ma = $&vdd_ma"
+
+* done level as a logic value
+meas tran done_v max v(done) from=10u to=50u
+meas tran logic_v find v(vddd) at=50u
+let done = done_v gt 0.5*logic_v
+echo "done = $&done"
+meas tran out_v find v(out) at=50u
+.endc
+.end
