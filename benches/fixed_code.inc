@@ -4,3 +4,9 @@ xdut VDD 0 VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 CMP READY minab_analog
 ccompare CMP 0 5f
 cready READY 0 5f
 
+
+* start newton near the working point, since gmin and source stepping fail on this loop at some corners
+.nodeset v(OUT)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.va)={vdd/2} v(READY)={vddd} v(xdut.readya)={vdd}
+.nodeset v(xdut.xoutput.ngate)=0.74 v(xdut.xoutput.pgate)={vdd-0.8} v(xdut.xoutput.readyb)=0
+.nodeset v(xdut.xoutput.nstack)=2.0 v(xdut.xoutput.pstack)={vdd-1.93} v(xdut.tailn)={vdd-1.0} v(xdut.tailp)=0.84
+.nodeset v(xdut.xinput.first)=0.88 v(xdut.xinput.comp)=0.88

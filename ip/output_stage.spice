@@ -105,9 +105,13 @@ xbp4 pload2 nload2 VSS VSS sg13_hv_nmos w=1u l=3u
 * which keeps the stage loops near 8 to 14 MHz with 58 deg or more at every corner
 * the triode resistors are about 2.1 and 4.3 kohm at typical, far above 1/gm of M32 (230 ohm),
 * so the zeros lie in the left half plane and add phase by the stage crossover
-xccn ncomp OUT cap_cmim w=113u l=113u
+* each plate stays below the kit's largest MIM device, so ea_n's 19 pF is three plates
+xccn1 ncomp OUT cap_cmim w=65.2u l=65.2u
+xccn2 ncomp OUT cap_cmim w=65.2u l=65.2u
+xccn3 ncomp OUT cap_cmim w=65.2u l=65.2u
 xrzn ngate VDD ncomp VSS sg13_hv_nmos w=1u l=0.5u
-xccp pcomp OUT cap_cmim w=80u l=80u
+xccp1 pcomp OUT cap_cmim w=56.6u l=56.6u
+xccp2 pcomp OUT cap_cmim w=56.6u l=56.6u
 xrzp pgate VSS pcomp VDD sg13_hv_pmos w=2u l=0.5u
 
 * ready clamp, both output devices off while the bias is missing
@@ -123,9 +127,5 @@ xdtp1 VDD TP1 VDD VDD sg13_hv_pmos w=1u l=0.45u
 xdtp2 VDD TP2 VDD VDD sg13_hv_pmos w=1u l=0.45u
 xdtp3 VDD TP3 VDD VDD sg13_hv_pmos w=1u l=0.45u
 xdtp4 VDD TP4 VDD VDD sg13_hv_pmos w=1u l=0.45u
-
-* wire load estimate, the gate rails run along the output fingers
-cwiren ngate VSS 150f
-cwirep pgate VSS 100f
 
 .ends output_stage
