@@ -2,9 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/minab.toml
 CORNER ?= tt
 
-.PHONY: all rtl top test pytest signoff sim crossings clean
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-all: rtl
+.PHONY: all rtl layout top test pytest signoff sim crossings clean
+
+all: rtl layout
 
 rtl: build/rtl/minab_trim.vvp
 
@@ -12,18 +14,24 @@ build/rtl/minab_trim.vvp: rtl/minab_trim_cosim.sv rtl/minab_trim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+layout: build/gds/output_stage.gds
+
+build/gds/output_stage.gds: layout/output_stage.py
+	$(PYTHON_KLAYOUT) layout/output_stage.py $@
+
 top: rtl
 	signoff sim $(CONFIG) top --corner tt
 
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/output_stage.toml
 	signoff run $(CONFIG)
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # the block benches at the crossings of the specification's ranges, outside CI
