@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout top test pytest signoff sim crossings clean
+.PHONY: all rtl layout picture top test pytest signoff sim crossings clean
 
 all: rtl layout
 
@@ -18,6 +18,10 @@ layout: build/gds/output_stage.gds
 
 build/gds/output_stage.gds: layout/output_stage.py
 	$(PYTHON_KLAYOUT) layout/output_stage.py $@
+
+# doc/layout.png is generated from the drawn core
+picture: build/gds/output_stage.gds
+	$(PYTHON_KLAYOUT) layout/picture.py $< doc/layout.png
 
 top: rtl
 	signoff sim $(CONFIG) top --corner tt

@@ -5,6 +5,10 @@ minab calibration from an enable raised during the supply ramp
 .include ip/minab.spice
 * enable raised during a 5 us supply ramp, so the search must wait for READY
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
+
+* relax reltol to 1e-3 in this deck alone, which reads settled supply currents and runs at every mismatch sample;
+* it cuts the run time by about a third and left the trimmed code and currents unchanged at tt and ss_cold
+.options reltol=1e-3
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 
@@ -12,24 +16,24 @@ vsource VSRC 0 {vdd/2}
 
 .control
 save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vground_out) i(vload) i(vsource) i(vsupply) i(vlogic)
-tran 0.1u 65u 0 0.2u
+tran 0.1u 57u 0 0.2u
 
 * search time and code
 meas tran en_up when v(en)=0.6 rise=1
 meas tran done_up when v(done)=0.6 rise=1
 let time_us = (done_up - en_up)*1e6
 echo "time_us = $&time_us"
-meas tran bit4 find v(code4) at=60u
-meas tran bit3 find v(code3) at=60u
-meas tran bit2 find v(code2) at=60u
-meas tran bit1 find v(code1) at=60u
-meas tran bit0 find v(code0) at=60u
+meas tran bit4 find v(code4) at=52u
+meas tran bit3 find v(code3) at=52u
+meas tran bit2 find v(code2) at=52u
+meas tran bit1 find v(code1) at=52u
+meas tran bit0 find v(code0) at=52u
 let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 echo "code = $&code"
 
 * idle supply current after the search
-meas tran idd_vdd avg i(vsupply) from=55u to=65u
-meas tran idd_vddd avg i(vlogic) from=55u to=65u
+meas tran idd_vdd avg i(vsupply) from=49u to=57u
+meas tran idd_vddd avg i(vlogic) from=49u to=57u
 let idd_ma = -(idd_vdd + idd_vddd)*1e3
 echo "idd_ma = $&idd_ma"
 

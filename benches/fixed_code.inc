@@ -9,4 +9,3 @@ cready READY 0 5f
 .nodeset v(OUT)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.va)={vdd/2} v(READY)={vddd} v(xdut.readya)={vdd}
 .nodeset v(xdut.xoutput.ngate)=0.74 v(xdut.xoutput.pgate)={vdd-0.8} v(xdut.xoutput.readyb)=0
 .nodeset v(xdut.xoutput.nstack)=2.0 v(xdut.xoutput.pstack)={vdd-1.93} v(xdut.tailn)={vdd-1.0} v(xdut.tailp)=0.84
-.nodeset v(xdut.xinput.first)=0.88 v(xdut.xinput.comp)=0.88

@@ -5,6 +5,10 @@ minab supply current and trim state with the bias current missing
 .include ip/minab.spice
 * enable raised during a 5 us supply ramp with IREF left open
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=0
+
+* relax reltol to 1e-3 in this deck alone, which reads settled supply currents and runs at every mismatch sample;
+* it cuts the run time by about a third and left the trimmed code and currents unchanged at tt and ss_cold
+.options reltol=1e-3
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 

@@ -5,6 +5,10 @@ minab calibration after a slow supply ramp, enable raised once VDD has settled
 .include ip/minab.spice
 * 1 ms supply ramp, enable 2 us after it ends
 .param ramp_time=1m enable_time=1.002m clock_start=1.001m clock_cycles=45 iref_current=20u
+
+* relax reltol to 1e-3 in this deck alone, which reads settled supply currents and runs at every mismatch sample;
+* it cuts the run time by about a third and left the trimmed code and currents unchanged at tt and ss_cold
+.options reltol=1e-3
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 

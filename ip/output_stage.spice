@@ -116,10 +116,12 @@ xrzp pgate VSS pcomp VDD sg13_hv_pmos w=2u l=0.5u
 
 * ready clamp, both output devices off while the bias is missing
 * without it the floating gates draw several mA from VDD until IREF arrives
+* keep the clamps long and weak, a few times the follower currents, because strong ones switch so hard
+* that the operating point of the small-signal benches no longer converges at the fast and slow cold corners
 xreadyp READYB READY VDD VDD sg13_hv_pmos w=1u l=0.45u
 xreadyn READYB READY VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xclampn ngate READYB VSS VSS sg13_hv_nmos w=2u l=0.45u
-xclampp pgate READY VDD VDD sg13_hv_pmos w=4u l=0.45u
+xclampn ngate READYB VSS VSS sg13_hv_nmos w=0.5u l=2u
+xclampp pgate READY VDD VDD sg13_hv_pmos w=1u l=2u
 
 * unused p-side trim bits, each loads its shifter with one switch gate
 xdtp0 VDD TP0 VDD VDD sg13_hv_pmos w=1u l=0.45u

@@ -136,10 +136,10 @@ def rows():
                         nmos(4, 0.45, 1, "TN4", "nbit4", "ngate"),
                         nmos(1, 0.5, 1, "VDD", "ngate", "ncomp"),
                         nmos(0.5, 0.45, 1, "READY", "VSS", "READYB"),
-                        nmos(2, 0.45, 1, "READYB", "VSS", "ngate")])]
+                        nmos(0.5, 2, 1, "READYB", "VSS", "ngate")])]
     p_small = [("VDD", [pmos(2, 0.5, 1, "VSS", "pgate", "pcomp"),
                         pmos(1, 0.45, 1, "READY", "VDD", "READYB"),
-                        pmos(4, 0.45, 1, "READY", "VDD", "pgate")]
+                        pmos(1, 2, 1, "READY", "VDD", "pgate")]
                 + [pmos(1, 0.45, 1, "TP%d" % bit, "VDD", "VDD") for bit in range(5)])]
 
     return [ea_p, p_loads, ea_n, n_loads, n_stack, p_stack, n_output, p_output, n_small, p_small]
