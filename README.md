@@ -21,15 +21,15 @@ CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
 
 | Block | File | Contents | Current from VDD at the start code (µA) |
 |---|---|---|---|
-| input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 165.8 |
-| output_stage | ip/output_stage.spice | EA_N with the K array, EA_P, M31, M32, M32S, Miller capacitors with MOS nulling resistors | 562.3, of which 416.7 in M31 and M32 |
-| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector | 138.8 |
-| comparator | ip/comparator.spice | continuous time, two stages and an inverter | 14.5 |
+| input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 167.0 |
+| output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, Miller capacitors with MOS nulling resistors, READY clamp | 559.7, of which 384.2 in M31 and M32 |
+| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector | 139.8 |
+| comparator | ip/comparator.spice | continuous time, two stages and an inverter, second stage held while READY is low | 16.7 |
 | level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, two down shifters | below 0.001 |
 | feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | none |
 | minab_trim | rtl/minab_trim.sv | synchronisers, 8-cycle wait, four cycles a bit, start code 16 | on VDDD |
 
-The block currents are from the supply bench (`make sim BENCH=supply`), an operating point of the schematic at tt, 3.3 V and 27 °C with the trim held at the start code and each block on its own branch of VDD, 881.3 µA in all. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
+The block currents are from the supply bench (`make sim BENCH=supply`), an operating point at tt, 3.3 V and 27 °C with the output stage extracted from its layout, the trim held at the start code and each block on its own branch of VDD, 883.3 µA in all. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
 
 ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim logic through ngspice's d_cosim with Icarus and drives its outputs with sg13g2_stdcell buffers. Neither is listed as a cell, and the benches of the whole circuit include both.
 
@@ -50,7 +50,22 @@ ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim 
 | DONE | output | VDDD | high once the trim code is frozen |
 | CODE[4:0] | output | VDDD | trim code, for test |
 
-Rising EN starts the search once READY (IREF present and VDD above about 2.7 V) has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
+While READY is low, the output stage holds both output devices off and the comparator holds its second stage, so with IREF missing VDD draws at most 0.1 mA and DONE stays low. Rising EN starts the search once READY (IREF present and VDD above about 2.7 V) has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
+
+## Layout
+
+The core drawn is the whole output_stage cell, placed by layout/output_stage.py from the kit's nmosHV, pmosHV, cmim, ptap1 and ntap1 cells. `make layout` writes build/gds/output_stage.gds, which is never committed. Each row of devices has a substrate or well tie strip along its foot and a channel of Metal4 tracks above it, one track a net. Gates leave their poly straps on Metal2, drains on Metal2 and sources on Metal3, and every net runs on a Metal5 trunk at the left edge, where the ports are labelled. The Miller capacitors sit below the rows as five MIM plates, whose top plates are reached through TopMetal2.
+
+| Group | Drawing |
+|---|---|
+| EA_N pair, EA_P pair | ABBA in two-finger runs, one dummy finger at each end |
+| n loads with every copy (K array, stack feed, minimum-current copies) | one row, mirrored about its centre, array bits spread from the ends inwards |
+| p loads with every copy | one row, mirrored about its centre |
+| stack feed and stack, both sides | each mirror split about its diode (4, 4, 4 and 2, 2, 2 fingers) |
+| M32 with M32S and M11 | one row, M32S either side of M11 at the centre, dummies at the ends |
+| M31 with M11P | one row, M11P at the centre, dummies at the ends |
+
+Every ratio is a count of fingers of one width. `signoff run signoff/output_stage.toml` finds no DRC error in the kit's deck and an LVS match, on 2.23·10⁵ µm² of bounding box. The greatest distance from N+ active outside a well to a substrate tie is 16.85 µm, against 20 µm for LU.b, and no wide-metal spacing falls below the kit's rule (meas/rules.py). doc/layout.png shows the drawing (`make picture`).
 
 ## Results
 
