@@ -1,7 +1,7 @@
 Design review
 =============
 
-Cases R1 to R11 are those of the MINAB plan review, found by reading and hand calculation before any circuit was designed. Case S1 comes from a second reading of the plan. Each case below is a concrete operating point that the plan failed. The table keeps the case, its severity, the change that answers it and the run that covers it today. Figures come from ``signoff run signoff/minab.toml`` on the schematic (no layout is drawn yet) unless a block bench is named, and the runs named ``signoff sim`` were made once outside CI.
+Cases R1 to R11 are those of the MINAB plan review, found by reading and hand calculation before any circuit was designed. Case S1 comes from a second reading of the plan. Each case below is a concrete operating point that the plan failed. The table keeps the case, its severity, the change that answers it and the run that covers it today. Figures in this first table come from ``signoff run signoff/minab.toml`` on the schematic, before the output stage was drawn, unless a block bench is named, and the runs named ``signoff sim`` were made once outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +66,86 @@ Cases R1 to R11 are those of the MINAB plan review, found by reading and hand ca
      - A free-running 1 MHz clock makes each simulated millisecond cost 30 to 60 s, and the swing bench 6 to 12 minutes a corner.
      - degrades the CI time
      - The clock has a fixed count of 45 cycles and the swing bench steps its amplitude within one run.
-     - whole CI run, 4.4 minutes on 8 cores, clean clone with an empty HOME.
+     - whole CI run, clean clone with an empty HOME, 4.4 minutes on 8 cores before the output stage was drawn and 40.1 minutes with it extracted, over the aim of 30 minutes.
    * - S1
      - With EN raised early and VDD ramping to 3.0 V over 1 ms at ss_cold, READY rises near 2.7 V and the search ends below 2.8 V, where the input and EA tails have lost headroom, so the frozen code is wrong once VDD settles.
      - blocks iq_calibrated in that order of power-up
      - EN may rise only once VDD has reached 3.0 V, which the port table states. READY stays a guard: if it falls before DONE the search restarts from the start code.
      - The project's own row iq_calibrated_slow_ramp (ramp bench, 1 ms ramp, EN raised after it, ss_cold) trims to 400.2 uA. An Icarus run of the logic alone, outside CI, showed the restart: READY falling in the middle of the search put the code back to 16 with DONE low, and the search then ran to its end. The early-EN case with a 1 ms ramp has not been simulated, since the port table rules it out.
+
+Second round
+------------
+
+Cases F1 to F7 come from running the first circuit again at the corners outside CI, with cases its own benches did not cover, and cases P1 to P5 from a reading of the plan for the READY clamp, the trim centring, the layout and the model, by hand calculation. Figures marked extracted come from ``signoff run signoff/minab.toml`` with the output stage extracted from its layout and every other block on its schematic, in the clean-clone CI run of the README. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, present figure
+   * - F1
+     - At ff_cold 10 mismatch samples trimmed to codes 21 to 31, one stopped at code 31 with 434.7 uA, and the pre-trim spread was 7.7% (sigma over mean). The mismatch row ran at tt alone.
+     - blocks iq_calibrated_mismatch
+     - The mismatch rows run at all five corners. Every device that sets the current law gained gate area (EA_N pair 432 um2 a side, EA_P pair 288 um2, loads and array at L 3 and 2 um, stack at L 3 um), the array became 23 fixed load fingers and five switched groups of 1 to 16, and the centre moved two codes low.
+     - iq_calibrated_mismatch at every corner, codes 6 to 22 over the five corners and 391.2 to 425.0 uA, extracted
+   * - F2
+     - With IREF absent the output gates floated, and VDD drew 8.9 mA at tt, 6.3 mA at ss_cold and 14.1 mA at ff_cold.
+     - unbounded supply current in that power-up order
+     - While READY is low a clamp pulls M32's gate to VSS and M31's to VDD, and the comparator's second stage is held at VDD (see the note on the comparator without IREF).
+     - the project's own rows ready_clamp_supply and ready_clamp_done (noref bench) at every corner, at most 0.023 mA (ff_cold) with DONE low, extracted
+   * - F3
+     - The input bench's behavioural tail settled at -423 V at ff, 125 C and 3.0 V, so the crossings were never recorded.
+     - blocks the crossings
+     - Block benches take their bias from kit-device mirrors, with a nodeset on the input bench. The crossings have their own configuration.
+     - signoff/crossings.toml, 18 rows at four crossing corners, all met, figures in doc/crossings.rst
+   * - F4
+     - The swing bench stopped at 2.4 Vpp, so its figure was its top step.
+     - hides the swing margin
+     - The steps run on to 2.7 Vpp, past clipping at every corner.
+     - swing row, extracted, 2.20 Vpp at ss_hot, where the next step of 2.29 Vpp reads -39.1 dBc (signoff sim)
+   * - F5
+     - The top bench compared only the size of the output with the input's.
+     - hides a function fault
+     - The bench fits OUT against VIN by least squares and judges the signed gain and the offset.
+     - function rows, extracted, gain error 0.0010 to 0.0018%, fitted gain -0.99999 at tt
+   * - F6
+     - The pole at M32's gate lay below three times the output-stage crossover, with output_stage_pm at 52.6 deg at ff_cold before the gate rails were drawn.
+     - degrades output_stage_pm after extraction
+     - The factor of three is not met, since it would take about three times the follower current. The margin is shown on the extracted core instead, where the wire loads are the drawn ones.
+     - output_stage_pm, extracted, 52.6 deg at ff_cold and 58.2 deg or more at the other corners; stage_margin of signoff/output_stage.toml, extracted, 58.2 deg at worst (ss_cold)
+   * - F7
+     - EA_N's gain was 5.4 against a gain near 10.
+     - departs from the specification
+     - Longer stack devices raise the overdrive of M10 and M12, and with it the gain.
+     - stage bench with signoff sim at code 16, extracted, EA_N 6.7 to 8.0 and EA_P 7.2 to 7.9 over the five corners
+   * - P1
+     - M10 and M12 (1.25 and 5 um2) put about 7 mV on M32's gate, 3.2% of I_Q, and the 1:2 stack-feed mirror added 2.7%, so a 4% pre-trim target could not close.
+     - blocks iq_calibrated_mismatch
+     - The stack devices are 15 and 30 um2, the n-side stack-feed copies 42 and 48 um2 and the 1:2 mirrors 64 to 192 um2, and each group is drawn split about its diode. The p-side copies stay at 12 and 4 um2, since their boost is weaker.
+     - iq_pretrim_mismatch at every corner, extracted, pre-trim spread 4.6 to 6.7% sigma over mean
+   * - P2
+     - The range was judged on the code law at ff_hot and 3.0 V. At ff_cold codes 16 to 31 span about 26% of log current, not 36%.
+     - degrades the trim margin
+     - The centre was set corner by corner from the stage bench's code sweep, about two codes low at the corners' middle.
+     - cal codes at every corner, codes 10 to 17 at tt, 6 to 13 at ss_cold, 8 to 14 at ss_hot, 12 to 22 at ff_cold and 14 to 20 at ff_hot, extracted
+   * - P3
+     - Ratios were set partly by finger width (M11 at 14.75 um against 12.5 um, 1.032 um array units, xn6 at 0.9375 um).
+     - blocks LVS as planned
+     - Every ratio is a count of fingers of one width on the 10 nm grid, changed in the schematic before drawing.
+     - output_stage LVS match in signoff/output_stage.toml
+   * - P4
+     - A deck with 45 clock cycles cannot finish a search restarted after about 16 us, and time counted from the first EN rise reads a restart as slow.
+     - blocks the restart cases
+     - Decks with a late event run the clock 40 cycles past it (the dip bench has 62), and count time from READY's return.
+     - calibration_time_ready_dip at ss_cold, 29.3 us, extracted
+   * - P5
+     - The clamp follows READY at once, but the logic sampled READY once a microsecond, so a dip shorter than a clock period could spoil a decision without a restart.
+     - degrades the trim in a supply dip
+     - A low READY clears its synchroniser asynchronously, so any dip restarts the search from code 16.
+     - iq_calibrated_ready_dip at ss_cold, a 0.3 us dip of VDD to 2.0 V at 22.3 us, restarted and 401.4 uA, extracted
+
+The plan review also found that the clamp devices add tens of fF and nA to the output gates, that the model's comparison of unity-gain frequency is not circular, and that the supply current after calibration stays near 0.87 mA against 1.6 mA.

@@ -69,26 +69,29 @@ Every ratio is a count of fingers of one width. `signoff run signoff/output_stag
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/minab.toml` at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. No layout has been drawn, so nothing here is extracted.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml), at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Closed-loop gain error, 2 Vpp at 1 kHz after calibration (%) | ≤ 1 | 0.0014 | 0.0011 | 0.0019 | 0.0010 | 0.0015 |
-| Phase margin of the application loop (°) | ≥ 50 | 80.6 | 83.0 | 81.0 | 80.7 | 79.4 |
-| Open-loop DC gain (dB) | ≥ 70 | 105.7 | 106.3 | 103.4 | 107.1 | 104.3 |
-| Quiescent current after calibration, worse device (µA) | 368 to 432 | 398.7 | 400.2 | 403.1 | 396.5 | 398.3 |
+| Closed-loop gain error, 2 Vpp at 1 kHz after calibration (%) | ≤ 1 | 0.0012 | 0.0012 | 0.0018 | 0.0010 | 0.0014 |
+| Phase margin of the application loop (°) | ≥ 50 | 75.4 | 78.9 | 76.8 | 74.7 | 73.6 |
+| Open-loop DC gain (dB) | ≥ 70 | 105.7 | 106.4 | 103.4 | 107.1 | 104.3 |
+| Quiescent current after calibration, worse device (µA) | 368 to 432 | 404.0 | 401.4 | 406.4 | 407.8 | 404.3 |
+| Same, 10 mismatch samples, least to greatest (µA) | 368 to 432 | 391.2 to 416.7 | 397.9 to 425.0 | 394.2 to 422.6 | 392.8 to 419.2 | 393.2 to 418.7 |
 | Calibration time from EN (µs) | ≤ 40 | 31.0 | 31.0 | 31.0 | 30.0 | 30.0 |
-| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -87.9 | -87.0 | -83.3 | -90.5 | -85.4 |
-| Swing at -40 dBc, 1 kHz, VDD 3.0 V (Vpp) | ≥ 2.0 | 2.40 | 2.40 | 2.20 | 2.40 | 2.20 |
-| Output noise at 10 kHz (nV/√Hz) | ≤ 60 | 36.5 | 31.0 | 47.0 | 29.3 | 44.6 |
-| Supply current after calibration (mA) | ≤ 1.6 | 0.866 | | | | |
-| Phase margin of the output-stage loops, worst of idle and ±3.5 mA (°) | ≥ 45 | 61.0 | 56.6 | 67.3 | 52.6 | 62.4 |
-| Quiescent current at the start code, before the search (µA) | printed | 416.7 | 366.7 | 365.2 | 486.7 | 454.2 |
-| PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 105.3 | 107.0 | 104.0 | 104.1 | 99.8 |
+| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -92.0 | -91.2 | -90.4 | -94.0 | -94.4 |
+| Swing at -40 dBc, 1 kHz, VDD 3.0 V (Vpp) | ≥ 2.0 | 2.49 | 2.59 | 2.20 | 2.59 | 2.29 |
+| Output noise at 10 kHz (nV/√Hz) | ≤ 60 | 36.4 | 31.0 | 46.9 | 29.2 | 44.5 |
+| Supply current after calibration (mA) | ≤ 1.6 | 0.899 | | | | |
+| Phase margin of the output-stage loops, worst of idle and ±3.3 mA (°) | ≥ 45 | 62.5 | 58.2 | 68.5 | 52.6 | 64.3 |
+| VDD current with IREF missing (mA) | ≤ 0.1 | 0.013 | 0.004 | 0.005 | 0.023 | 0.005 |
+| Quiescent current at the start code, before the search (µA) | printed | 383.9 | 343.7 | 356.1 | 417.5 | 414.4 |
+| Pre-trim spread over 10 mismatch samples (sigma over mean, %) | printed | 5.8 | 6.7 | 4.7 | 6.6 | 4.6 |
+| PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 104.9 | 106.1 | 102.6 | 104.0 | 99.5 |
 
-With fixed-seed mismatch at typical (10 samples), the calibrated quiescent current lies between 391.0 and 417.3 µA, the pre-trim current spreads by 7.2% (sigma over mean), and the input offset has a sigma of 0.25 mV against the stretch limit of 2 mV. The project's own row for a 1 ms supply ramp with EN raised once VDD has settled trims to 400.2 µA at ss_cold. The swing bench steps the output through 1.6, 2.0, 2.2 and 2.4 Vpp, so its figure is the largest of those steps that holds -40 dBc.
+The mismatch samples trim to codes 10 to 17 at tt, 6 to 13 at ss_cold, 8 to 14 at ss_hot, 12 to 22 at ff_cold and 14 to 20 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 401.4 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 401.4 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.3 µs after READY returns. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the same output-stage margin at its corners tt, ss_cold and ff_hot (58.2° at worst).
 
-The rows for the model, the logic bench, the reset test, the flow and the two layout rules have no bench yet and stand in signoff/pending with every other part not yet built.
+The rows for the model, the logic bench, the reset test and the flow have no bench yet and stand in signoff/pending with every other part not yet built.
 
 ## Use
 
@@ -97,20 +100,22 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | Command | What it does |
 |---|---|
 | `make top` | builds the trim logic and runs the whole circuit at typical, printing its figures |
-| `make test` | runs the pytest tests of meas/ and then `signoff run signoff/minab.toml` |
+| `make layout` | draws the output stage core into build/gds/output_stage.gds |
+| `make test` | builds the logic and the layout, runs the pytest tests of meas/, then `signoff run` on signoff/output_stage.toml and signoff/minab.toml |
 | `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
 
-On a fresh machine `bash .ci/run` installs pytest and numpy and calls `make test`. On the 8-core machine of this project the whole CI run took 4.4 minutes, of which the specification's rows took 198 s and the two planted faults 58 s.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME took 40.1 minutes, over the specification's aim of 30. The drawn core's configuration took 4 minutes, the specification's rows 1984 s and the three planted faults 180 s. Most of the time goes to the 50 mismatch runs of the cal bench, each about three minutes with the extracted core, whose fingers Magic extracts as single devices.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written subcircuit a block, and the two wiring cells |
+| layout/ | the script that draws the output stage core, and the one that renders doc/layout.png |
 | rtl/ | the trim logic and its d_cosim wrapper |
 | benches/ | ngspice decks, one a bench, and the two fixtures they share |
-| meas/ | THD and quiescent-current measurements used by the benches |
-| tests/ | pytest tests of meas/, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| signoff/ | the configuration, the copy of the specification's limits and the pending list |
-| doc/ | the design review table and a note for each design failure met |
+| meas/ | THD and quiescent-current measurements used by the benches, and the two kit rules measured on the layout |
+| tests/ | pytest tests of meas/, their inputs in tests/cases/ (the layout tests draw theirs at run time), and planted faults in tests/faults/ |
+| signoff/ | the configurations (minab.toml, output_stage.toml for the drawn core, crossings.toml outside CI), the copy of the specification's limits and the pending list |
+| doc/ | the design review table, the crossing figures, the layout picture and a note for each design failure met |
