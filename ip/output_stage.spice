@@ -118,6 +118,7 @@ xrzp pgate VSS pcomp VDD sg13_hv_pmos w=2u l=0.5u
 * without it the floating gates draw several mA from VDD until IREF arrives
 * keep the clamps long and weak, a few times the follower currents, because strong ones switch so hard
 * that the operating point of the small-signal benches no longer converges at the fast and slow cold corners
+* a minimum inverter gives READYB, since it drives only the n clamp gate
 xreadyp READYB READY VDD VDD sg13_hv_pmos w=1u l=0.45u
 xreadyn READYB READY VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xclampn ngate READYB VSS VSS sg13_hv_nmos w=0.5u l=2u
