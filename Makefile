@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout picture top test pytest signoff sim crossings clean
+.PHONY: all rtl layout picture top test pytest signoff sim crossings model-thd model-trim plots flow clean
 
 all: rtl layout
 
@@ -41,6 +41,20 @@ sim: rtl layout
 # the block benches at the crossings of the specification's ranges, outside CI
 crossings: rtl
 	signoff run signoff/crossings.toml
+
+# records made on the model, outside CI, which rewrite doc/model-*.md and the datasheet's curves
+model-thd: rtl layout
+	$(PYTHON) model/characterise.py thd
+
+model-trim: rtl layout
+	$(PYTHON) model/characterise.py trim
+
+plots: rtl layout
+	$(PYTHON) model/characterise.py loop
+
+# the trim logic through the stock OpenROAD flow into build/flow
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

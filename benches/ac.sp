@@ -21,6 +21,7 @@ let beta = (v(xdut.sum) - v(ref))/v(out)
 let loop = ac1.gain * beta
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
+wrdata ac_loop.txt loop_db loop_phase
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase when loop_db=0 fall=1
 let pm_deg = 180 + phase_at_ugf

@@ -6,9 +6,10 @@ minab calibration from an enable raised during the supply ramp
 * enable raised during a 5 us supply ramp, so the search must wait for READY
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 
-* relax reltol to 1e-3 in this deck alone, which reads settled supply currents and runs at every mismatch sample;
-* it cuts the run time by about a third and left the trimmed code and currents unchanged at tt and ss_cold
-.options reltol=1e-3
+* relax the tolerances and integrate by trapezoid in this deck alone, which reads settled supply currents
+* and runs at every mismatch sample; at tt the extracted run took 18 s in place of 101 s with the same code
+* and currents to 1 nA, and chgtol alone halves the Newton iterations
+.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5 method=trap
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 

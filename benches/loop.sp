@@ -128,7 +128,8 @@ alter vtp0 dc = 3.0
 alter rclose 1m
 alter cbreak 1e-18
 alter vin dc = 1.5
-tran 0.2u 1.2m 0 0.2u
+option chgtol=1e-13 abstol=1e-10 vntol=1e-5 method=trap
+tran 0.2u 0.6m 0 0.2u
 
 * the stage's own distortion over the last two periods, by meas/thd.py
 linearize v(out)

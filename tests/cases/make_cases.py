@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Generated the wrdata-style inputs beside it for test_thd.py and test_iq.py; rerun to rebuild them.
+# Generates the inputs beside it for test_thd.py, test_iq.py and test_model_bench.py, all but the two hand-written netlists; rerun to rebuild them.
 
 import math
 from pathlib import Path
@@ -81,3 +81,14 @@ with open(HERE / "not_finite.txt", "w") as handle:
         t = k * 2e-6
         value = "nan" if k == 7 else f"{4e-4: .6e}"
         handle.write(f"{t: .6e} {value} {t: .6e} {4e-4: .6e}\n")
+
+# code sweeps of the model bench: a known law, I_16 400 uA, n 1.1, b -0.3, then one short and one garbled
+sweep = []
+for code in range(32):
+    ratio = math.log(39 / (23 + code))
+    sweep.append(f"code {code} iq_ua {400 * math.exp(1.1 * ratio - 0.3 * ratio * ratio):.6f}")
+(HERE / "code_sweep_known.txt").write_text("\n".join(sweep) + "\n")
+(HERE / "code_sweep_short.txt").write_text("\n".join(sweep[:31]) + "\n")
+garbled = list(sweep)
+garbled[7] = "code 7 iq_ua 4x0.1"
+(HERE / "code_sweep_garbled.txt").write_text("\n".join(garbled) + "\n")

@@ -1,0 +1,162 @@
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+    // quiescent-current law of the model at typical, from the model bench (tt, output stage extracted)
+    parameter real IQ_CODE16 = 375.6e-6;
+    parameter real EXPONENT  = 1.064;
+    parameter real CURVATURE = -0.422;
+
+    // 19.8 uA comparison copy against the 1:20 sense device
+    localparam real TARGET = 20 * 19.8e-6;
+    localparam real PERIOD = 1000.0;
+    localparam real SETTLE = 1500.0;
+    localparam real SEARCH_LIMIT = 40000.0;
+    localparam logic [4:0] START_CODE = 5'd16;
+
+    logic       clk = 1'b0;
+    logic       clock_on = 1'b0;
+    logic       en = 1'b0;
+    logic       ready = 1'b1;
+    logic       cmp = 1'b0;
+    logic [4:0] code;
+    logic       done;
+    real        scale = 1.0;
+    real        iq;
+    integer     failures = 0;
+    integer     cases = 0;
+
+    minab_trim trim (.clk(clk), .en(en), .ready(ready), .cmp(cmp), .code(code), .done(done));
+
+    minab_quiescent_model #(.IQ_CODE16(IQ_CODE16), .EXPONENT(EXPONENT), .CURVATURE(CURVATURE)) quiescent (
+        .code(code), .iq(iq)
+    );
+
+    // the comparator says low once the output stage has settled on a new code
+    always @(iq or scale) cmp <= #(SETTLE) (scale * iq < TARGET);
+
+    always #(PERIOD / 2) if (clock_on) clk = ~clk;
+
+    task automatic check(input logic condition, input string message);
+        cases++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0.1f us: %s", $realtime / 1000, message);
+        end
+    endtask
+
+    function automatic real law(input real value);
+        real ratio;
+        ratio = $ln((23.0 + 16.0) / (23.0 + value));
+        return IQ_CODE16 * $exp(EXPONENT * ratio + CURVATURE * ratio * ratio);
+    endfunction
+
+    // a process scale that puts the target half a code below the given code
+    function automatic real scale_for(input integer wanted);
+        if (wanted == 31) return 1.02 * TARGET / law(31.0);
+        return TARGET / law(wanted + 0.5);
+    endfunction
+
+    task automatic restart();
+        en = 1'b0;
+        #(2 * PERIOD);
+        check(code == START_CODE && done == 1'b0, $sformatf("EN low gives code %0d done %b, not the start code", code, done));
+    endtask
+
+    task automatic wait_done(input real limit, output real taken);
+        real start;
+        start = $realtime;
+        fork
+            wait (done === 1'b1);
+            #(limit);
+        join_any
+        disable fork;
+        taken = $realtime - start;
+    endtask
+
+    initial begin
+        real taken;
+        logic [4:0] held;
+
+        #1;
+        clock_on = 1'b1;
+        #(3 * PERIOD);
+
+        // every code
+        for (integer wanted = 0; wanted < 32; wanted++) begin
+            restart();
+            scale = scale_for(wanted);
+            en = 1'b1;
+            wait_done(2 * SEARCH_LIMIT, taken);
+            check(done === 1'b1, $sformatf("no DONE for code %0d", wanted));
+            check(taken <= SEARCH_LIMIT, $sformatf("search for code %0d took %0.1f us", wanted, taken / 1000));
+            check(code === wanted[4:0], $sformatf("search ended on code %0d, wanted %0d", code, wanted));
+        end
+
+        // enable glitch during the search restarts it
+        restart();
+        scale = scale_for(7);
+        en = 1'b1;
+        #(15 * PERIOD + 200);
+        en = 1'b0;
+        #100;
+        check(code == START_CODE && done == 1'b0, "EN glitch left the search running");
+        en = 1'b1;
+        wait_done(2 * SEARCH_LIMIT, taken);
+        check(code === 5'd7, $sformatf("after an EN glitch the search ended on code %0d, wanted 7", code));
+        check(taken >= 28 * PERIOD && taken <= SEARCH_LIMIT,
+              $sformatf("after an EN glitch DONE came %0.1f us later", taken / 1000));
+
+        // a short enable pulse while idle never raises DONE
+        restart();
+        en = 1'b1;
+        #300;
+        en = 1'b0;
+        #(40 * PERIOD);
+        check(done == 1'b0 && code == START_CODE, "a 300 ns EN pulse raised DONE or moved the code");
+
+        // READY dip shorter than a clock period during the search restarts it
+        restart();
+        scale = scale_for(24);
+        en = 1'b1;
+        #(20 * PERIOD + 300);
+        ready = 1'b0;
+        #300;
+        ready = 1'b1;
+        wait_done(2 * SEARCH_LIMIT, taken);
+        check(code === 5'd24, $sformatf("after a READY dip the search ended on code %0d, wanted 24", code));
+        check(taken >= 26 * PERIOD, $sformatf("a READY dip did not restart the search, DONE %0.1f us later", taken / 1000));
+
+        // READY low at enable holds the search until it rises
+        restart();
+        scale = scale_for(3);
+        ready = 1'b0;
+        en = 1'b1;
+        #(50 * PERIOD);
+        check(done == 1'b0 && code == START_CODE, "the search ran without READY");
+        ready = 1'b1;
+        wait_done(2 * SEARCH_LIMIT, taken);
+        check(code === 5'd3, $sformatf("with READY late the search ended on code %0d, wanted 3", code));
+
+        // the code holds once the clock stops after DONE, whatever the comparator says
+        held = code;
+        clock_on = 1'b0;
+        scale = scale_for(29);
+        #(100 * PERIOD);
+        check(code === held && done === 1'b1, "the code moved after DONE with the clock stopped");
+        clock_on = 1'b1;
+        #(100 * PERIOD);
+        check(code === held && done === 1'b1, "the code moved after DONE with the clock running");
+
+        // EN low after DONE resets at once, without a clock
+        clock_on = 1'b0;
+        en = 1'b0;
+        #100;
+        check(code == START_CODE && done == 1'b0, "EN low after DONE did not reset without a clock");
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

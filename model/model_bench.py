@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = [ROOT / "model" / "minab_model.sv", ROOT / "model" / "ugf_bench.sv"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what}: not a number: {text!r}")
+    if not math.isfinite(value):
+        raise BenchError(f"{what}: not finite: {text!r}")
+    return value
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def need(found, names, what):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{what} printed no {', '.join(missing)}")
+    return {name: number(found[name], f"{what} {name}") for name in names}
+
+
+def inline(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(1)).is_absolute() and (ROOT / match.group(1)).is_file():
+            lines += inline(ROOT / match.group(1))
+        else:
+            lines.append(line)
+    return lines
+
+
+def plates(netlist):
+    """C_D's plates, the cap_cmim instances of input_stage, as copies on node plates."""
+    text = netlist.read_text().replace("\n+", " ")
+    match = re.search(r"^\.subckt\s+input_stage\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{netlist}: no input_stage subcircuit")
+    copies = []
+    for line in match.group(1).splitlines():
+        if re.search(r"\bcap_cmim\b", line, re.IGNORECASE):
+            size = re.findall(r"\b([wl])\s*=\s*(\S+)", line, re.IGNORECASE)
+            if len(size) != 2:
+                raise BenchError(f"{netlist}: cap_cmim without w and l: {line.strip()}")
+            copies.append(f"xplate{len(copies)} plates 0 cap_cmim " + " ".join(f"{key}={value}" for key, value in size))
+    if not copies:
+        raise BenchError(f"{netlist}: input_stage has no cap_cmim")
+    return copies
+
+
+def run_deck(source, work, header, netlist):
+    lines = inline(source)
+    deck = work / f"model_{source.stem}.sp"
+    deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n")
+    log = work / f"model_{source.stem}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"ngspice on {deck.name}: {error}")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice on {deck.name} exited {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.match(r"\s*Error", line) or "could not be simulated" in line:
+            raise BenchError(f"ngspice on {deck.name}: {line.strip()}")
+    return result.stdout
+
+
+def quiescent_law(text):
+    """Fit ln I_Q = ln I_16 + n x + b x^2 to the code sweep, x = ln(K_16 / K), K = (23 + code) / 38.75."""
+    points = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*code\s+(\S+)\s+iq_ua\s+(\S+)", line)
+        if match:
+            points[round(number(match.group(1), "code"))] = number(match.group(2), "iq_ua")
+    if sorted(points) != list(range(32)):
+        raise BenchError(f"code sweep gave codes {sorted(points)}, not 0 to 31")
+    if min(points.values()) <= 0:
+        raise BenchError("code sweep gave a current at or below zero")
+
+    codes = numpy.arange(32)
+    ratio = numpy.log((23 + 16) / (23 + codes))
+    current = numpy.array([points[code] for code in codes])
+    curvature, exponent, level = numpy.polyfit(ratio, numpy.log(current), 2)
+    fitted = numpy.exp(level + exponent * ratio + curvature * ratio ** 2)
+    error = float(numpy.max(numpy.abs(fitted / current - 1)))
+    return math.exp(level), float(exponent), float(curvature), 100 * error, points
+
+
+def model_ugf(parameters, work):
+    image = work / "ugf_bench.vvp"
+    overrides = []
+    for name in ("GM", "C_D", "DC_GAIN", "TAIL", "POLE2_HZ", "GAIN", "POLE_HZ", "BETA"):
+        overrides += ["-P", f"ugf_bench.{name}={parameters[name]!r}"]
+    try:
+        subprocess.run(["iverilog", "-g2012", "-s", "ugf_bench", "-o", str(image)] + overrides + [str(path) for path in MODEL_SOURCES],
+                       check=True, capture_output=True, text=True, timeout=300)
+        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    except subprocess.CalledProcessError as error:
+        raise BenchError(f"iverilog: {error.stderr.strip()}")
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"model simulation: {error}")
+    if result.returncode != 0:
+        raise BenchError(f"model simulation exited {result.returncode}: {(result.stdout + result.stderr).strip()[-300:]}")
+    return need(figures(result.stdout), ["ugf_hz"], "model")["ugf_hz"]
+
+
+def parameters(input_figures, output_figures, law, beta):
+    pole2 = input_figures["unity_hz"] / math.tan(math.radians(max(-90 - input_figures["phase_unity"], 0.5)))
+    c_d = input_figures["c_d_pf"] * 1e-12
+    return {
+        "GM": input_figures["gain_100k"] * 2 * math.pi * 1e5 * c_d,
+        "C_D": c_d,
+        "DC_GAIN": 10 ** (input_figures["dc_gain_db"] / 20),
+        "TAIL": input_figures["tail_ua"] * 1e-6,
+        "POLE2_HZ": pole2,
+        "GAIN": output_figures["stage_gain"],
+        "POLE_HZ": output_figures["stage_pole_hz"],
+        "CLIP_LOW": output_figures["clip_low_v"],
+        "CLIP_HIGH": output_figures["clip_high_v"],
+        "IQ_CODE16": law[0] * 1e-6,
+        "EXPONENT": law[1],
+        "CURVATURE": law[2],
+        "BETA": beta,
+    }
+
+
+def ugf_error(model, transistors):
+    if not transistors > 0:
+        raise BenchError(f"transistors' unity-gain frequency {transistors!r} is not above zero")
+    return 100 * abs(model / transistors - 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="real-number model against the transistors, from the block benches at one corner")
+    parser.parse_args(argv)
+
+    try:
+        environment = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
+        missing = [name for name, value in environment.items() if not value]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set")
+        header = Path(environment["SIGNOFF_HEADER"])
+        netlist = Path(environment["SIGNOFF_NETLIST"])
+        work = Path(environment["SIGNOFF_DIR"])
+        vdd = number(environment["SIGNOFF_VDD"], "SIGNOFF_VDD")
+
+        # osdi models for ngspice, which reads .spiceinit from its working folder
+        osdi = sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+        if not osdi:
+            raise BenchError("no osdi models under PDK_ROOT")
+        (work / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+        (work / "plates.inc").write_text("\n".join(plates(netlist)) + "\n")
+
+        # block benches
+        input_figures = need(figures(run_deck(ROOT / "benches/model/input.sp", work, header, netlist)),
+                             ["tail_ua", "dc_gain_db", "gain_100k", "unity_hz", "phase_unity", "c_d_pf"], "input bench")
+        output_figures = need(figures(run_deck(ROOT / "benches/model/output.sp", work, header, netlist)),
+                              ["stage_gain", "stage_pole_hz", "clip_low_v", "clip_high_v"], "output bench")
+        law = quiescent_law(run_deck(ROOT / "benches/model/codes.sp", work, header, netlist))
+
+        # the feedback resistors are two equal rppd, so their ratio holds at every corner
+        model = parameters(input_figures, output_figures, law, beta=0.5)
+        model["CLIP_LOW"] -= vdd / 2
+        model["CLIP_HIGH"] -= vdd / 2
+        ugf_model = model_ugf(model, work)
+
+        # transistors, the whole loop
+        transistors = need(figures(run_deck(ROOT / "benches/ac.sp", work, header, netlist)), ["ugf_hz"], "ac bench")
+        ugf_transistors = transistors["ugf_hz"]
+        error_pct = ugf_error(ugf_model, ugf_transistors)
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    with open(work / "model_parameters.txt", "w") as handle:
+        for name, value in model.items():
+            handle.write(f"{name} {value!r}\n")
+        for code, current in law[4].items():
+            handle.write(f"IQ_{code} {current * 1e-6!r}\n")
+
+    print(f"gm_ms = {model['GM'] * 1e3:.6g}")
+    print(f"c_d_pf = {model['C_D'] * 1e12:.6g}")
+    print(f"tail_ua = {model['TAIL'] * 1e6:.6g}")
+    print(f"slew_v_per_us = {model['TAIL'] / model['C_D'] * 1e-6:.6g}")
+    print(f"input_dc_gain_db = {input_figures['dc_gain_db']:.6g}")
+    print(f"pole2_mhz = {model['POLE2_HZ'] * 1e-6:.6g}")
+    print(f"stage_gain = {model['GAIN']:.6g}")
+    print(f"stage_pole_mhz = {model['POLE_HZ'] * 1e-6:.6g}")
+    print(f"clip_low_v = {output_figures['clip_low_v']:.6g}")
+    print(f"clip_high_v = {output_figures['clip_high_v']:.6g}")
+    print(f"iq_code16_ua = {law[0]:.6g}")
+    print(f"iq_exponent = {law[1]:.6g}")
+    print(f"iq_curvature = {law[2]:.6g}")
+    print(f"iq_law_error_pct = {law[3]:.6g}")
+    print(f"ugf_model_hz = {ugf_model:.6g}")
+    print(f"ugf_transistors_hz = {ugf_transistors:.6g}")
+    print(f"ugf_error_pct = {error_pct:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

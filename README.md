@@ -67,6 +67,28 @@ The core drawn is the whole output_stage cell, placed by layout/output_stage.py 
 
 Every ratio is a count of fingers of one width. `signoff run signoff/output_stage.toml` finds no DRC error in the kit's deck and an LVS match, on 2.23·10⁵ µm² of bounding box. The greatest distance from N+ active outside a well to a substrate tie is 16.85 µm, against 20 µm for LU.b, and no wide-metal spacing falls below the kit's rule (meas/rules.py). doc/layout.png shows the drawing (`make picture`).
 
+## Model
+
+model/minab_model.sv is a real-number SystemVerilog model of the closed loop, with every voltage taken about mid supply. The input stage steers gm·(REF − SUM), limited to its tail current, into C_D, which leaks through gm/A0 to give its DC gain, and its output follows through the second pole. The output stage is a gain with one pole and the rail levels that clip it. The feedback resistors form SUM, and the quiescent current follows the trim code as
+
+I_Q = I_16·(K_16/K)^n·exp(b·ln²(K_16/K)), with K = (23 + code)/38.75.
+
+Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (from its gain at 100 kHz and C_D), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The model never takes the loop figure that it is compared on.
+
+`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves.
+
+## Logic
+
+rtl/minab_trim.sv holds two-register synchronisers for EN, READY and CMP, an 8-cycle wait and a successive-approximation search of four clock cycles a bit, from code 16. EN low resets it at once, and READY low during the search restarts it from code 16.
+
+| Check | File | What it does |
+|---|---|---|
+| logic bench | benches/logic_bench.sv | around the model's current law at typical, a start current for each of the 32 codes, an EN glitch during the search, a short EN pulse while idle, a 0.3 µs READY dip, READY late, the clock stopped after DONE, and EN low without a clock, printing its failures |
+| reset test | benches/reset_test.sv | Icarus from unknown registers, counts unknown or floating outputs after EN low, with the clock running, with READY low and with READY floating |
+| flow | flow/run.sh | the stock OpenROAD flow on sg13g2_stdcell at a 1 µs clock with a 5% derate, repaired at its slow and fast corners, then route violations and the worst setup and hold slack of both corners from the routed parasitics |
+
+The flow stops before its lvs target, which fails as installed, and says so. `make flow` runs it into build/flow.
+
 ## Results
 
 Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml), at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted.
@@ -95,15 +117,19 @@ The rows for the model, the logic bench, the reset test and the flow have no ben
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13 and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the verdict is SIGNOFF OPEN at best.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the verdict is SIGNOFF OPEN at best.
 
 | Command | What it does |
 |---|---|
 | `make top` | builds the trim logic and runs the whole circuit at typical, printing its figures |
 | `make layout` | draws the output stage core into build/gds/output_stage.gds |
-| `make test` | builds the logic and the layout, runs the pytest tests of meas/, then `signoff run` on signoff/output_stage.toml and signoff/minab.toml |
+| `make test` | builds the logic and the layout, runs the pytest tests of meas/ and model/, then `signoff run` on signoff/output_stage.toml and signoff/minab.toml |
 | `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
+| `make model-thd` | THD against amplitude on the model at every corner, into doc/model-thd.md and doc/thd.png |
+| `make model-trim` | the calibration over the whole trim range on the model at every corner, into doc/model-trim.md and doc/iq_code.png |
+| `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
+| `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
 On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME took 40.1 minutes, over the specification's aim of 30. The drawn core's configuration took 4 minutes, the specification's rows 1984 s and the three planted faults 180 s. Most of the time goes to the 50 mismatch runs of the cal bench, each about three minutes with the extracted core, whose fingers Magic extracts as single devices.
 
@@ -114,8 +140,10 @@ On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `
 | ip/ | one hand-written subcircuit a block, and the two wiring cells |
 | layout/ | the script that draws the output stage core, and the one that renders doc/layout.png |
 | rtl/ | the trim logic and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and the two fixtures they share |
+| model/ | the real-number model, its unity-gain, THD and trim benches, the model bench and the script behind the model records |
+| flow/ | the flow configuration, constraints and script of the trim logic, and its timing report |
+| benches/ | ngspice decks, one a bench, the two fixtures they share, the model's block decks in benches/model/, and the logic bench and reset test |
 | meas/ | THD and quiescent-current measurements used by the benches, and the two kit rules measured on the layout |
-| tests/ | pytest tests of meas/, their inputs in tests/cases/ (the layout tests draw theirs at run time), and planted faults in tests/faults/ |
+| tests/ | pytest tests of meas/ and of the model bench, their inputs in tests/cases/ (the layout tests draw theirs at run time), and planted faults in tests/faults/ |
 | signoff/ | the configurations (minab.toml, output_stage.toml for the drawn core, crossings.toml outside CI), the copy of the specification's limits and the pending list |
-| doc/ | the design review table, the crossing figures, the layout picture and a note for each design failure met |
+| doc/ | the datasheet and its curves, the model records, the design review table, the crossing figures, the layout picture and a note for each design failure met |
