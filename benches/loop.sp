@@ -128,7 +128,7 @@ alter vtp0 dc = 3.0
 alter rclose 1m
 alter cbreak 1e-18
 alter vin dc = 1.5
-option chgtol=1e-13 abstol=1e-10 vntol=1e-5 method=trap
+option chgtol=1e-13 abstol=1e-10 vntol=1e-5
 tran 0.2u 0.6m 0 0.2u
 
 * the stage's own distortion over the last two periods, by meas/thd.py
