@@ -1,8 +1,16 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
 sys.path += [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
+
+# give each run a temporary folder of its own, because the kit's PCell library writes and deletes
+# fixed file names there at import, and two builds at once made one of them fail
+tempfile.tempdir = tempfile.mkdtemp(prefix="output_stage_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya
 import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
