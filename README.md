@@ -75,7 +75,7 @@ I_Q = I_16·(K_16/K)^n·exp(b·ln²(K_16/K)), with K = (23 + code)/38.75.
 
 Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (from its gain at 100 kHz and C_D), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The model never takes the loop figure that it is compared on.
 
-`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves.
+`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs the model's THD at 5 kHz and 3.0 V stays at its numerical floor until the rails clip, and the largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold, 2.2 at ss_hot and 2.3 at ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 243 and 614 µA into 368 to 432 µA at every corner, and ends on 396.1 to 407.5 µA wherever it stops on codes 1 to 30.
 
 ## Logic
 
@@ -91,7 +91,7 @@ The flow stops before its lvs target, which fails as installed, and says so. `ma
 
 ## Results
 
-Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml), at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml), at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -101,23 +101,24 @@ Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `s
 | Quiescent current after calibration, worse device (µA) | 368 to 432 | 404.0 | 401.4 | 406.4 | 407.8 | 404.3 |
 | Same, 10 mismatch samples, least to greatest (µA) | 368 to 432 | 391.2 to 416.7 | 397.9 to 425.0 | 394.2 to 422.6 | 392.8 to 419.2 | 393.2 to 418.7 |
 | Calibration time from EN (µs) | ≤ 40 | 31.0 | 31.0 | 31.0 | 30.0 | 30.0 |
-| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -92.0 | -91.2 | -90.4 | -94.0 | -94.4 |
+| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -92.4 | -90.9 | -90.4 | -94.1 | -94.4 |
 | Swing at -40 dBc, 1 kHz, VDD 3.0 V (Vpp) | ≥ 2.0 | 2.49 | 2.59 | 2.20 | 2.59 | 2.29 |
 | Output noise at 10 kHz (nV/√Hz) | ≤ 60 | 36.4 | 31.0 | 46.9 | 29.2 | 44.5 |
 | Supply current after calibration (mA) | ≤ 1.6 | 0.899 | | | | |
 | Phase margin of the output-stage loops, worst of idle and ±3.3 mA (°) | ≥ 45 | 62.5 | 58.2 | 68.5 | 52.6 | 64.3 |
 | VDD current with IREF missing (mA) | ≤ 0.1 | 0.013 | 0.004 | 0.005 | 0.023 | 0.005 |
+| Unity-gain frequency of the model against the transistors (%) | ≤ 15 | 2.36 | 0.43 | 0.94 | 3.76 | 3.35 |
 | Quiescent current at the start code, before the search (µA) | printed | 383.9 | 343.7 | 356.1 | 417.5 | 414.4 |
 | Pre-trim spread over 10 mismatch samples (sigma over mean, %) | printed | 5.8 | 6.7 | 4.7 | 6.6 | 4.6 |
 | PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 104.9 | 106.1 | 102.6 | 104.0 | 99.5 |
 
 The mismatch samples trim to codes 10 to 17 at tt, 6 to 13 at ss_cold, 8 to 14 at ss_hot, 12 to 22 at ff_cold and 14 to 20 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 401.4 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 401.4 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.3 µs after READY returns. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the same output-stage margin at its corners tt, ss_cold and ff_hot (58.2° at worst).
 
-The rows for the model, the logic bench, the reset test and the flow have no bench yet and stand in signoff/pending with every other part not yet built.
+The transistors' loop crosses unity gain at 0.63 MHz (ss_hot) to 1.30 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 143 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the verdict is SIGNOFF OPEN at best.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best. The one row left there, power_down, is the project's own and names the power-down pin of the specification's later work.
 
 | Command | What it does |
 |---|---|
@@ -131,7 +132,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME took 40.1 minutes, over the specification's aim of 30. The drawn core's configuration took 4 minutes, the specification's rows 1984 s and the three planted faults 180 s. Most of the time goes to the 50 mismatch runs of the cal bench, each about three minutes with the extracted core, whose fingers Magic extracts as single devices.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 493848b) took 16.7 minutes, inside the specification's aim of 30, and ended SIGNOFF PASS for both configurations. Of that, the specification's rows took 721 s, the five planted faults 223 s and the drawn core's rows 52 s. The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 
