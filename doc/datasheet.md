@@ -54,7 +54,7 @@ CLK, EN -> trim logic -> CODE[4:0] -> level shift -> K array of EA_N
 
 ## Characteristics
 
-Figures marked extracted come from the clean-clone CI run (`signoff run signoff/minab.toml`) with the output stage simulated from its extracted layout and the other blocks from their schematics. Figures marked model come from `make model-thd` and `make model-trim`, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
+Figures marked extracted come from the clean-clone CI run of commit 493848b (`signoff run signoff/minab.toml`) with the output stage simulated from its extracted layout and the other blocks from their schematics. Figures marked model come from `make model-thd` and `make model-trim`, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
