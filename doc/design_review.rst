@@ -36,12 +36,12 @@ Cases R1 to R11 are those of the MINAB plan review, found by reading and hand ca
      - During the search the output offset sends 20 to 27 uA into the load, so M31 carries 5 to 7% more than the trimmed M32.
      - blocks iq_calibrated_mismatch for M31
      - The cal bench reads M32 at VSSO and M31 as that plus the load and input currents, and meas/iq.py judges the worse device.
-     - cal bench prints iq_n_ua and iq_p_ua. offset_sigma 0.25 mV sigma at typical.
+     - cal bench prints iq_n_ua and iq_p_ua. offset_sigma 0.25 mV sigma at typical on the schematic, and 0.30 mV with the output stage extracted in the CI run of commit 493848b.
    * - R6
      - Harmonics are divided by the loop gain at their own frequency, about 30 dB at 15 kHz at the slowest corner, so an output stage of -25 dBc gives only -55 dBc.
      - blocks thd
      - The output stage's own THD is held at -35 dBc or better at 1.6 Vpp and 3.0 V.
-     - loop bench thd_dbc, -49.4 dBc at tt after the stage change, -48.3 to -49.9 dBc at the five corners before it. thd row worst -83.3 dBc at ss_hot.
+     - loop bench thd_dbc, -49.4 dBc at tt after the stage change on the schematic, and -54.0 dBc at tt with the output stage extracted (signoff sim). thd row, extracted, -90.4 dBc at worst (ss_hot) in the clean-clone CI run of commit 493848b.
    * - R7
      - A 40 uA pair near weak inversion with 20 pF of C_D crosses near 5 MHz at ff_cold, onto the output-stage poles.
      - degrades phase_margin
@@ -66,7 +66,7 @@ Cases R1 to R11 are those of the MINAB plan review, found by reading and hand ca
      - A free-running 1 MHz clock makes each simulated millisecond cost 30 to 60 s, and the swing bench 6 to 12 minutes a corner.
      - degrades the CI time
      - The clock has a fixed count of 45 cycles and the swing bench steps its amplitude within one run.
-     - whole CI run, clean clone with an empty HOME, 4.4 minutes on 8 cores before the output stage was drawn and 40.1 minutes with it extracted, over the aim of 30 minutes.
+     - whole CI run, clean clone with an empty HOME, 4.4 minutes on 8 cores before the output stage was drawn and 40.1 minutes with it extracted. With a Newton budget of 300 iterations before gmin stepping and looser charge and absolute tolerances in the long transient decks (see the notes on both), the run of commit 493848b took 16.7 minutes, inside the aim of 30.
    * - S1
      - With EN raised early and VDD ramping to 3.0 V over 1 ms at ss_cold, READY rises near 2.7 V and the search ends below 2.8 V, where the input and EA tails have lost headroom, so the frozen code is wrong once VDD settles.
      - blocks iq_calibrated in that order of power-up
@@ -148,4 +148,4 @@ Cases F1 to F7 come from running the first circuit again at the corners outside 
      - A low READY clears its synchroniser asynchronously, so any dip restarts the search from code 16.
      - iq_calibrated_ready_dip at ss_cold, a 0.3 us dip of VDD to 2.0 V at 22.3 us, restarted and 401.4 uA, extracted
 
-The plan review also found that the clamp devices add tens of fF and nA to the output gates, that the model's comparison of unity-gain frequency is not circular, and that the supply current after calibration stays near 0.87 mA against 1.6 mA.
+The plan review also found that the clamp devices add tens of fF and nA to the output gates, that the model's comparison of unity-gain frequency is not circular, and that the supply current after calibration stays near 0.87 mA against 1.6 mA. The model bench now takes gm, C_D, the second pole, the output stage's gain, pole and clipping levels and the code sweep from block benches, never from the loop, and its model_ugf row reads 0.43 to 3.76% over the five corners in the CI run of commit 493848b (extracted output stage). The supply current there is 0.899 mA at tt, extracted.
