@@ -12,16 +12,16 @@ itailp vdd tailpref 40u
 xtailpref tailpref tailpref 0 0 sg13_hv_nmos w=10u l=2u
 xtailp tailp tailpref 0 0 sg13_hv_nmos w=10u l=2u
 
-* trim code 16, 15, 17, 0 and 31 for 20 us each, 20 ns edges
-vtn4 tn4 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 60u {vdd} 60.02u 0 80u 0 80.02u {vdd})
+* trim code 16, 15, 17, 0, 31 and 13 for 20 us each, 20 ns edges
+vtn4 tn4 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 60u {vdd} 60.02u 0 80u 0 80.02u {vdd} 100u {vdd} 100.02u 0)
 vtn3 tn3 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 80u 0 80.02u {vdd})
 vtn2 tn2 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 80u 0 80.02u {vdd})
-vtn1 tn1 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 80u 0 80.02u {vdd})
+vtn1 tn1 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 80u 0 80.02u {vdd} 100u {vdd} 100.02u 0)
 vtn0 tn0 0 pwl(0 0 20u 0 20.02u {vdd} 60u {vdd} 60.02u 0 80u 0 80.02u {vdd})
-vtp4 tp4 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 60u 0 60.02u {vdd} 80u {vdd} 80.02u 0)
+vtp4 tp4 0 pwl(0 0 20u 0 20.02u {vdd} 40u {vdd} 40.02u 0 60u 0 60.02u {vdd} 80u {vdd} 80.02u 0 100u 0 100.02u {vdd})
 vtp3 tp3 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 80u {vdd} 80.02u 0)
 vtp2 tp2 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 80u {vdd} 80.02u 0)
-vtp1 tp1 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 80u {vdd} 80.02u 0)
+vtp1 tp1 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd} 80u {vdd} 80.02u 0 100u 0 100.02u {vdd})
 vtp0 tp0 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 60u 0 60.02u {vdd} 80u {vdd} 80.02u 0)
 
 * input through 50 ohm, FB on OUT
@@ -46,7 +46,11 @@ xstage vdd 0 vsso in out out sense tailn tailp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 t
 set num_threads=1
 
 * quiescent current against code, M31's current is M32's plus the load's
-tran 20n 100u 0 20n
+tran 20n 120u 0 20n
+let supply_corner = v(vdd)[0]
+let half_corner = supply_corner/2
+set supply_corner = "$&supply_corner"
+set half_corner = "$&half_corner"
 let iout = i(vsso)
 let ip = i(vsso) + (v(out) - v(mid))/300 + (v(out) - v(mid))/5e3
 meas tran i16 avg iout from=15u to=20u
@@ -54,6 +58,7 @@ meas tran i15 avg iout from=35u to=40u
 meas tran i17 avg iout from=55u to=60u
 meas tran i0 avg iout from=75u to=80u
 meas tran i31 avg iout from=95u to=100u
+meas tran i13 avg iout from=115u to=120u
 meas tran ip16 avg ip from=15u to=20u
 meas tran ip0 avg ip from=75u to=80u
 meas tran ip31 avg ip from=95u to=100u
@@ -76,6 +81,34 @@ echo "iqp_code31_ua = $&iqp_code31_ua"
 echo "step_pct = $&step_pct"
 echo "sense_ua = $&sense_ua"
 echo "sense_ratio = $&sense_ratio"
+
+* the law, I32 = (W/L)32/(W/L)11 (2 I6 - I9), holds where the follower runs at M10's density
+* that is code 13, with 36 array fingers against 2 (2 I6 - I9) = 36 at 1 uA a finger
+* the bench's 40 uA tail gives each load 22 uA, half the tail and two minimum-current fingers
+let law_ua = (500/25)*(2*16 - 14)
+let iq_code13_ua = i13*1e6
+let law_error_pct = 100*(iq_code13_ua - law_ua)/law_ua
+echo "law_ua = $&law_ua"
+echo "iq_code13_ua = $&iq_code13_ua"
+echo "law_error_pct = $&law_error_pct"
+
+* quiescent current at code 16 from 3.0 to 3.6 V, the input and the load's mid point at half the supply
+alter vdd dc = 3.0
+alter vmid dc = 1.5
+alter vin dc = 1.5
+op
+let iq_low = i(vsso)*1e6
+set iq_low = "$&iq_low"
+alter vdd dc = 3.6
+alter vmid dc = 1.8
+alter vin dc = 1.8
+op
+let iq_supply_change_pct = 100*(i(vsso)*1e6 - $iq_low)/$iq_low
+echo "iq_supply_low_ua = $iq_low"
+echo "iq_supply_change_pct = $&iq_supply_change_pct"
+alter vdd dc = $supply_corner
+alter vmid dc = $half_corner
+alter vin dc = $half_corner
 
 * both amplifiers' gains at code 16, OUT held at mid supply and IN moved by 1 mV
 alter rforce 1m

@@ -13,13 +13,13 @@ xn4 nload2 nload2 VSS VSS sg13_hv_nmos w=22u l=3u ng=22
 * stack feed, twice xn6's 16 uA from M4 less xn9's 14 uA from M3, 18 uA at rest
 * the difference triples the stack current at full drive, which lifts the gate ceiling,
 * and it doubles each copy's error, so the copies and the 1 to 2 mirror carry area
-* xn9c on nstack keeps its copy near the diodes' drain voltage
-* take xn6c's gate from the follower's cascode, never from nstack, which would hold the stage off at power-up
-xn6c nmirror ncascode ncascode6 VSS sg13_hv_nmos w=4u l=1u
+* both copies are cascoded from nbias, so their drains sit near the diodes' voltage whatever the supply
+* take no cascode gate from nstack, which would hold the stage off at power-up
+xn6c nmirror nbias ncascode6 VSS sg13_hv_nmos w=4u l=1u
 xn6 ncascode6 nload2 VSS VSS sg13_hv_nmos w=16u l=3u ng=16
 xn7 nmirror nmirror VDD VDD sg13_hv_pmos w=16u l=4u ng=4
 xn8 nstack nmirror VDD VDD sg13_hv_pmos w=32u l=4u ng=8
-xn9c nstack nstack ncascode9 VSS sg13_hv_nmos w=4u l=1u
+xn9c nstack nbias ncascode9 VSS sg13_hv_nmos w=4u l=1u
 xn9 ncascode9 nload1 VSS VSS sg13_hv_nmos w=14u l=3u ng=14
 
 * stack, M10 is two fingers of M12 and M11 two fingers of M32
@@ -29,13 +29,16 @@ xn10 nstack nstack nmid VSS sg13_hv_nmos w=5u l=3u ng=2
 xn11 nmid nmid VSS VSS sg13_hv_nmos w=25u l=1.6u ng=2
 
 * follower, 40 uA at code 16
-* the cascode gives M12 about the drain voltage of M10, wide and short so ncascode sits 1.15 V below VDD at typical
-xn12c VDD VDD ncascode VSS sg13_hv_nmos w=10u l=0.5u ng=2
+* M12's drain follows the supply at about 1.15 V below it, not M10's drain voltage, which costs about 1% of I_Q
+* from 3.0 to 3.6 V
+* the cascode's gate is READY, so the follower has no supply while the bias is missing or partial
+* wide and short to keep the gate ceiling at ss_cold and 3.0 V
+xn12c VDD READY ncascode VSS sg13_hv_nmos w=10u l=0.5u ng=2
 xn12 ncascode nstack ngate VSS sg13_hv_nmos w=10u l=3u ng=4
 
 * K array in load fingers, 23 fixed and 1, 2, 4, 8, 16 switched, K = (23 + code)/38.75
 * switches sit in the drains so they do not degenerate the mirror
-* switch widths follow the segments at 4 fingers a um (bit 0 at the 0.5 um floor, the fixed segment at 5.75),
+* switch widths follow the segments at 4 fingers a um (bit 0 at the 0.5 um floor, the fixed segment at 4),
 * and the trim takes up what is left of their drops
 xn13f nfixed nload1 VSS VSS sg13_hv_nmos w=23u l=3u ng=23
 xsf ngate VDD nfixed VSS sg13_hv_nmos w=4u l=0.45u
@@ -67,12 +70,12 @@ xp4 pload2 pload2 VDD VDD sg13_hv_pmos w=22u l=2u ng=22
 * stack feed, twice xp6's 6 uA less xp9's 2 uA, 10 uA at rest
 * a weaker boost than on the n side, because the p loop lost its margin at ss_cold with more
 * the long nmos mirror holds its ratio with pstack well above its diode
-* xp6c's gate is the follower's cascode, for the same reason as xn6c
-xp6c pmirror pcascode pcascode6 VDD sg13_hv_pmos w=4u l=1u
+* both copies are cascoded from pbias, the dual of nbias
+xp6c pmirror pbias pcascode6 VDD sg13_hv_pmos w=4u l=1u
 xp6 pcascode6 pload2 VDD VDD sg13_hv_pmos w=6u l=2u ng=6
 xp7 pmirror pmirror VSS VSS sg13_hv_nmos w=16u l=6u ng=4
 xp8 pstack pmirror VSS VSS sg13_hv_nmos w=32u l=6u ng=8
-xp9c pstack pstack pcascode9 VDD sg13_hv_pmos w=4u l=1u
+xp9c pstack pbias pcascode9 VDD sg13_hv_pmos w=4u l=1u
 xp9 pcascode9 pload1 VDD VDD sg13_hv_pmos w=2u l=2u ng=2
 
 * stack, xp10 is two fingers of xp12 and M11P two 4.5 um fingers of M31
@@ -80,7 +83,8 @@ xp10 pstack pstack pmid pmid sg13_hv_pmos w=10u l=3u ng=2
 xp11 pmid pmid VDD VDD sg13_hv_pmos w=9u l=0.6u ng=2
 
 * follower with its well on its source, 20 uA for M31's smaller gate
-xp12c VSS VSS pcascode VDD sg13_hv_pmos w=10u l=0.5u ng=2
+* the cascode's gate is READYB, which cuts the follower while READY is low
+xp12c VSS READYB pcascode VDD sg13_hv_pmos w=10u l=0.5u ng=2
 xp12 pcascode pstack pgate pgate sg13_hv_pmos w=20u l=3u ng=4
 
 * fixed mirror at K = 1, 20 fingers for the follower's 20 uA, the trim acts on ea_n alone
@@ -118,11 +122,27 @@ xrzp pgate VSS pcomp VDD sg13_hv_pmos w=2u l=0.5u
 * without it the floating gates draw several mA from VDD until IREF arrives
 * keep the clamps long and weak, a few times the follower currents, because strong ones switch so hard
 * that the operating point of the small-signal benches no longer converges at the fast and slow cold corners
-* a minimum inverter gives READYB, since it drives only the n clamp gate
+* a minimum inverter gives READYB, since it drives only two gates
 xreadyp READYB READY VDD VDD sg13_hv_pmos w=1u l=0.45u
 xreadyn READYB READY VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xclampn ngate READYB VSS VSS sg13_hv_nmos w=0.5u l=2u
 xclampp pgate READY VDD VDD sg13_hv_pmos w=1u l=2u
+
+* stack-feed cascode bias, referred to VSS for the n side and to VDD for the p side
+* the followers' cascode nodes follow the other rail, and as cascode gates they swung xn6's and xp6's
+* drains with the supply, which moved I_Q by 10 to 13% from 3.0 to 3.6 V
+* each side is fed one finger from each of the other amplifier's loads, 2 uA whatever the drive,
+* so it exists once the tails do and never depends on the stack it cascodes
+* the lower diode is two load fingers and the upper one runs at xn6c's or xp6c's density,
+* which puts the copies' drains at the load diodes' voltage
+xnbf1 nbias pload1 VDD VDD sg13_hv_pmos w=1u l=2u
+xnbf2 nbias pload2 VDD VDD sg13_hv_pmos w=1u l=2u
+xnbt nbias nbias nbiasmid VSS sg13_hv_nmos w=0.5u l=1u
+xnbb nbiasmid nbiasmid VSS VSS sg13_hv_nmos w=2u l=3u ng=2
+xpbf1 pbias nload1 VSS VSS sg13_hv_nmos w=1u l=3u
+xpbf2 pbias nload2 VSS VSS sg13_hv_nmos w=1u l=3u
+xpbt pbias pbias pbiasmid VDD sg13_hv_pmos w=1.3u l=1u
+xpbb pbiasmid pbiasmid VDD VDD sg13_hv_pmos w=2u l=2u ng=2
 
 * unused p-side trim bits, each loads its shifter with one switch gate
 xdtp0 VDD TP0 VDD VDD sg13_hv_pmos w=1u l=0.45u

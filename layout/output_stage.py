@@ -90,8 +90,9 @@ def rows():
     right = [nload("nload2", "nload2", 11), nload("nload1", "nload1", 11), nload("nload1", "ncascode9", 7),
              nload("nload2", "ncascode6", 8), nload("nload1", "nfixed", 11), nload("nload1", "nbit1", 1),
              nload("nload1", "nbit2", 2), nload("nload1", "nbit3", 4), nload("nload1", "nbit4", 8)]
-    middle = [nload("nload1", "pload1", 1), nload("nload2", "pload1", 1), nload("nload1", "nfixed", 1),
-              nload("nload1", "nbit0", 1), nload("nload1", "pload2", 1), nload("nload2", "pload2", 1)]
+    middle = [nload("nload1", "pbias", 1), nload("nload1", "pload1", 1), nload("nload2", "pload1", 1),
+              nload("nload1", "nfixed", 1), nload("nload1", "nbit0", 1), nload("nload1", "pload2", 1),
+              nload("nload2", "pload2", 1), nload("nload2", "pbias", 1)]
     n_loads = [("VSS", left + middle + right)]
 
     # p loads with every copy
@@ -99,27 +100,32 @@ def rows():
         return pmos(1, 2, count, gate, "VDD", drain)
     half = [pload("pload1", "pgate", 10), pload("pload2", "pcascode6", 3), pload("pload1", "pload1", 11),
             pload("pload2", "pload2", 11), pload("pload1", "pcascode9", 1)]
-    p_loads = [("VDD", half + [pload("pload1", "nload1", 1), pload("pload2", "nload1", 1),
-                               pload("pload1", "nload2", 1), pload("pload2", "nload2", 1)]
+    p_loads = [("VDD", half + [pload("pload1", "nbias", 1), pload("pload1", "nload1", 1),
+                               pload("pload2", "nload1", 1), pload("pload1", "nload2", 1),
+                               pload("pload2", "nload2", 1), pload("pload2", "nbias", 1)]
                 + list(reversed(half)))]
 
-    # n-side stack and p-side stack feed, with the cascodes
+    # n-side stack and p-side stack feed, with the cascodes and their bias
     xp8 = nmos(4, 6, 4, "pmirror", "VSS", "pstack")
     xp7 = nmos(4, 6, 4, "pmirror", "VSS", "pmirror")
     xn12 = nmos(2.5, 3, 2, "nstack", "ngate", "ncascode")
     xn10 = nmos(2.5, 3, 2, "nstack", "nmid", "nstack")
     n_stack = [("VSS", [xp8, xp7, xp8, xn12, xn10, xn12,
-                        nmos(4, 1, 1, "ncascode", "ncascode6", "nmirror"),
-                        nmos(4, 1, 1, "nstack", "ncascode9", "nstack"),
-                        nmos(5, 0.5, 2, "VDD", "ncascode", "VDD")])]
+                        nmos(4, 1, 1, "nbias", "ncascode6", "nmirror"),
+                        nmos(4, 1, 1, "nbias", "ncascode9", "nstack"),
+                        nmos(5, 0.5, 2, "READY", "ncascode", "VDD"),
+                        nmos(0.5, 1, 1, "nbias", "nbiasmid", "nbias"),
+                        nmos(1, 3, 2, "nbiasmid", "VSS", "nbiasmid")])]
 
     # p-side stack and n-side stack feed, each stack device in a well on its own source
     xn8 = pmos(4, 4, 4, "nmirror", "VDD", "nstack")
     xn7 = pmos(4, 4, 4, "nmirror", "VDD", "nmirror")
     p_stack = [("VDD", [xn8, xn7, xn8,
-                        pmos(4, 1, 1, "pcascode", "pcascode6", "pmirror"),
-                        pmos(4, 1, 1, "pstack", "pcascode9", "pstack"),
-                        pmos(5, 0.5, 2, "VSS", "pcascode", "VSS")]),
+                        pmos(4, 1, 1, "pbias", "pcascode6", "pmirror"),
+                        pmos(4, 1, 1, "pbias", "pcascode9", "pstack"),
+                        pmos(5, 0.5, 2, "READYB", "pcascode", "VSS"),
+                        pmos(1.3, 1, 1, "pbias", "pbiasmid", "pbias"),
+                        pmos(1, 2, 2, "pbiasmid", "VDD", "pbiasmid")]),
                ("pgate", [pmos(5, 3, 2, "pstack", "pgate", "pcascode")]),
                ("pmid", [pmos(5, 3, 2, "pstack", "pmid", "pstack")]),
                ("pgate", [pmos(5, 3, 2, "pstack", "pgate", "pcascode")])]

@@ -82,6 +82,9 @@ module minab_output_model #(
 
 endmodule
 
+// The stage sets I32 = (W/L)32/(W/L)11 (2 I6 - I9) where the follower M12 runs at M10's density (code 13),
+// and the array moves M32's overdrive about that point by equation 4 of the reference, through
+// (1 - sqrt(K')) with K' the follower's density over M10's. The fit below carries that scaling about code 16:
 // I_Q = I_16 (K_16 / K)^n exp(b ln^2(K_16 / K)), with K = (23 + code) / 38.75 from the array's finger counts
 module minab_quiescent_model #(
     parameter real IQ_CODE16 = 376e-6,
