@@ -1,0 +1,73 @@
+* the fixture of benches/calibrated.inc, with every mid-supply source following VDD/2 through the move
+* the deck sets supply_first, where the search runs, and supply_second, where the current is read
+* enable 2 us after the 5 us ramp, clock from 1 us before it for the search and ten cycles to spare
+.param ramp_time=5u enable_time=7u clock_start=6u clock_cycles=40 iref_current=20u
+* the post lines read the current from 52 to 60 us, before the move, and from 80 to 90 us,
+* 10 us after its end, since the current settled within 2 us of the end at every corner
+.param move_start=60u move_time=10u
+
+* relax the tolerances as the cal bench does, which reads settled currents the same way
+* keep gear, because trapezoidal integration with these tolerances stopped on a too small timestep
+.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+
+* supplies
+vsupply VDD 0 pwl(0 0 {ramp_time} {supply_first} {move_start} {supply_first} {move_start + move_time} {supply_second})
+vlogic VDDD 0 {vddd}
+vground_out VSSO 0 0
+
+* mid-supply reference
+vmid MID 0 pwl(0 0 {ramp_time} {supply_first/2} {move_start} {supply_first/2} {move_start + move_time} {supply_second/2})
+rref MID REF 100
+
+* bias current drawn out of the pin by a kit nmos mirror, large so its own mismatch stays near 0.2%
+ireference 0 REFDIODE {iref_current}
+xreferencediode REFDIODE REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
+xreferencesink IREF REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
+
+* input held at mid supply through its source impedance
+vsource VSRC 0 pwl(0 0 {ramp_time} {supply_first/2} {move_start} {supply_first/2} {move_start + move_time} {supply_second/2})
+rsource VSRC VIN 50
+
+* line load to mid supply
+rload OUT LOADMID 300
+vload LOADMID 0 pwl(0 0 {ramp_time} {supply_first/2} {move_start} {supply_first/2} {move_start + move_time} {supply_second/2})
+cload OUT 0 150p
+
+* clock and enable through logic buffers
+vclock CLOCKSOURCE 0 pulse(0 {vddd} {clock_start} 5n 5n 495n 1u {clock_cycles})
+xclockbuffer CLK CLOCKSOURCE VDDD 0 sg13g2_buf_1
+venable ENABLESOURCE 0 pwl(0 0 {enable_time} 0 {enable_time + 5n} {vddd})
+xenablebuffer EN ENABLESOURCE VDDD 0 sg13g2_buf_1
+
+xdut VDD 0 VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0 minab
+
+* logic pin loads
+cdone DONE 0 10f
+ccode4 CODE4 0 10f
+ccode3 CODE3 0 10f
+ccode2 CODE2 0 10f
+ccode1 CODE1 0 10f
+ccode0 CODE0 0 10f
+
+.control
+save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vground_out) i(vload) i(vsource)
+tran 0.1u 90u 0 0.2u
+
+* search time and code
+meas tran en_up when v(en)=0.6 rise=1
+meas tran done_up when v(done)=0.6 rise=1
+let time_us = (done_up - en_up)*1e6
+echo "time_us = $&time_us"
+meas tran bit4 find v(code4) at=58u
+meas tran bit3 find v(code3) at=58u
+meas tran bit2 find v(code2) at=58u
+meas tran bit1 find v(code1) at=58u
+meas tran bit0 find v(code0) at=58u
+let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
+echo "code = $&code"
+
+* output device currents, before and after the move
+let current_n = i(vground_out)
+let current_p = i(vground_out) + i(vload) + i(vsource)
+wrdata supply_currents.txt current_n current_p
+.endc
