@@ -1,4 +1,4 @@
-* the fixture of benches/calibrated.inc, with every mid-supply source following VDD/2 through the move
+* the calibration fixture, with every mid-supply source following VDD/2 through the move
 * the deck sets supply_first, where the search runs, and supply_second, where the current is read
 * enable 2 us after the 5 us ramp, clock from 1 us before it for the search and ten cycles to spare
 .param ramp_time=5u enable_time=7u clock_start=6u clock_cycles=40 iref_current=20u
@@ -19,39 +19,16 @@ vground_out VSSO 0 0
 vmid MID 0 pwl(0 0 {ramp_time} {supply_first/2} {move_start} {supply_first/2} {move_start + move_time} {supply_second/2})
 rref MID REF 100
 
-* bias current drawn out of the pin by a kit nmos mirror, large so its own mismatch stays near 0.2%
-ireference 0 REFDIODE {iref_current}
-xreferencediode REFDIODE REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
-xreferencesink IREF REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
-
-* input held at mid supply through its source impedance
+* input held at mid supply through its source impedance, and the load's mid point
 vsource VSRC 0 pwl(0 0 {ramp_time} {supply_first/2} {move_start} {supply_first/2} {move_start + move_time} {supply_second/2})
-rsource VSRC VIN 50
-
-* line load to mid supply
-rload OUT LOADMID 300
 vload LOADMID 0 pwl(0 0 {ramp_time} {supply_first/2} {move_start} {supply_first/2} {move_start + move_time} {supply_second/2})
-cload OUT 0 150p
 
-* clock and enable through logic buffers
-vclock CLOCKSOURCE 0 pulse(0 {vddd} {clock_start} 5n 5n 495n 1u {clock_cycles})
-xclockbuffer CLK CLOCKSOURCE VDDD 0 sg13g2_buf_1
-venable ENABLESOURCE 0 pwl(0 0 {enable_time} 0 {enable_time + 5n} {vddd})
-xenablebuffer EN ENABLESOURCE VDDD 0 sg13g2_buf_1
-
-xdut VDD 0 VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0 minab
-
-* logic pin loads
-cdone DONE 0 10f
-ccode4 CODE4 0 10f
-ccode3 CODE3 0 10f
-ccode2 CODE2 0 10f
-ccode1 CODE1 0 10f
-ccode0 CODE0 0 10f
+.include benches/whole.inc
 
 .control
 save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vground_out) i(vload) i(vsource)
-tran 0.1u 90u 0 0.2u
+* a 0.1 us step, since with 0.2 us ngspice stopped on a too small timestep at READY's rise at ff_cold
+tran 0.1u 90u 0 0.1u
 
 * search time and code
 meas tran en_up when v(en)=0.6 rise=1

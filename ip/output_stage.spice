@@ -13,12 +13,15 @@ xn4 nload2 nload2 VSS VSS sg13_hv_nmos w=22u l=3u ng=22
 * stack feed, twice xn6's 16 uA from M4 less xn9's 14 uA from M3, 18 uA at rest
 * the difference triples the stack current at full drive, which lifts the gate ceiling,
 * and it doubles each copy's error, so the copies and the 1 to 2 mirror carry area
-* both copies are cascoded from nbias, so their drains sit near the diodes' voltage whatever the supply
+* both copies are cascoded from nbias, and both sides of the 1:2 mirror from nmirrorcas, so no device
+* of the stack feed sees the supply move, since the stack multiplies a feed error about fourfold into I_Q
 * take no cascode gate from nstack, which would hold the stage off at power-up
 xn6c nmirror nbias ncascode6 VSS sg13_hv_nmos w=4u l=1u
 xn6 ncascode6 nload2 VSS VSS sg13_hv_nmos w=16u l=3u ng=16
-xn7 nmirror nmirror VDD VDD sg13_hv_pmos w=16u l=4u ng=4
-xn8 nstack nmirror VDD VDD sg13_hv_pmos w=32u l=4u ng=8
+xn7c nmirror nmirrorcas nm7 VDD sg13_hv_pmos w=16u l=1u ng=4
+xn7 nm7 nmirror VDD VDD sg13_hv_pmos w=16u l=4u ng=4
+xn8c nstack nmirrorcas nm8 VDD sg13_hv_pmos w=32u l=1u ng=8
+xn8 nm8 nmirror VDD VDD sg13_hv_pmos w=32u l=4u ng=8
 xn9c nstack nbias ncascode9 VSS sg13_hv_nmos w=4u l=1u
 xn9 ncascode9 nload1 VSS VSS sg13_hv_nmos w=14u l=3u ng=14
 
@@ -69,12 +72,14 @@ xp4 pload2 pload2 VDD VDD sg13_hv_pmos w=22u l=2u ng=22
 
 * stack feed, twice xp6's 6 uA less xp9's 2 uA, 10 uA at rest
 * a weaker boost than on the n side, because the p loop lost its margin at ss_cold with more
-* the long nmos mirror holds its ratio with pstack well above its diode
-* both copies are cascoded from pbias, the dual of nbias
+* both copies are cascoded from pbias, the dual of nbias, and the 1:2 mirror from nbiasmid, which holds
+* pm7 and pm8 near 0.3 V, so pstack can still fall to about 0.45 V at full drive
 xp6c pmirror pbias pcascode6 VDD sg13_hv_pmos w=4u l=1u
 xp6 pcascode6 pload2 VDD VDD sg13_hv_pmos w=6u l=2u ng=6
-xp7 pmirror pmirror VSS VSS sg13_hv_nmos w=16u l=6u ng=4
-xp8 pstack pmirror VSS VSS sg13_hv_nmos w=32u l=6u ng=8
+xp7c pmirror nbiasmid pm7 VSS sg13_hv_nmos w=8u l=1u ng=2
+xp7 pm7 pmirror VSS VSS sg13_hv_nmos w=16u l=6u ng=4
+xp8c pstack nbiasmid pm8 VSS sg13_hv_nmos w=16u l=1u ng=4
+xp8 pm8 pmirror VSS VSS sg13_hv_nmos w=32u l=6u ng=8
 xp9c pstack pbias pcascode9 VDD sg13_hv_pmos w=4u l=1u
 xp9 pcascode9 pload1 VDD VDD sg13_hv_pmos w=2u l=2u ng=2
 
@@ -133,16 +138,26 @@ xclampp pgate READY VDD VDD sg13_hv_pmos w=1u l=2u
 * drains with the supply, which moved I_Q by 10 to 13% from 3.0 to 3.6 V
 * each side is fed one finger from each of the other amplifier's loads, 2 uA whatever the drive,
 * so it exists once the tails do and never depends on the stack it cascodes
-* the lower diode is two load fingers and the upper one runs at xn6c's or xp6c's density,
-* which puts the copies' drains at the load diodes' voltage
+* the upper diode of each pair runs at xn6c's or xp6c's density, so the copies' drains sit at the lower one
+
+* n side, the lower diode at four times a load finger's density sits about 0.25 V above the loads,
+* which leaves the p-side mirror 0.3 V of drain under its cascodes and the n copies saturated
 xnbf1 nbias pload1 VDD VDD sg13_hv_pmos w=1u l=2u
 xnbf2 nbias pload2 VDD VDD sg13_hv_pmos w=1u l=2u
 xnbt nbias nbias nbiasmid VSS sg13_hv_nmos w=0.5u l=1u
-xnbb nbiasmid nbiasmid VSS VSS sg13_hv_nmos w=2u l=3u ng=2
+xnbb nbiasmid nbiasmid VSS VSS sg13_hv_nmos w=1u l=6u
+
+* p side, the lower diode is two p load fingers, since two diodes leave the feed only 0.44 V at ss_cold and 3.0 V
 xpbf1 pbias nload1 VSS VSS sg13_hv_nmos w=1u l=3u
 xpbf2 pbias nload2 VSS VSS sg13_hv_nmos w=1u l=3u
 xpbt pbias pbias pbiasmid VDD sg13_hv_pmos w=1.3u l=1u
 xpbb pbiasmid pbiasmid VDD VDD sg13_hv_pmos w=2u l=2u ng=2
+
+* n-side mirror cascode gate, one diode at four times a p load finger's density on 2 uA from the n loads,
+* for 0.3 V across xn7 and xn8, which keeps nstack within 0.5 V of VDD at full drive
+xnmf1 nmirrorcas nload1 VSS VSS sg13_hv_nmos w=1u l=3u
+xnmf2 nmirrorcas nload2 VSS VSS sg13_hv_nmos w=1u l=3u
+xnmd nmirrorcas nmirrorcas VDD VDD sg13_hv_pmos w=1u l=4u
 
 * unused p-side trim bits, each loads its shifter with one switch gate
 xdtp0 VDD TP0 VDD VDD sg13_hv_pmos w=1u l=0.45u

@@ -90,9 +90,10 @@ def rows():
     right = [nload("nload2", "nload2", 11), nload("nload1", "nload1", 11), nload("nload1", "ncascode9", 7),
              nload("nload2", "ncascode6", 8), nload("nload1", "nfixed", 11), nload("nload1", "nbit1", 1),
              nload("nload1", "nbit2", 2), nload("nload1", "nbit3", 4), nload("nload1", "nbit4", 8)]
-    middle = [nload("nload1", "pbias", 1), nload("nload1", "pload1", 1), nload("nload2", "pload1", 1),
-              nload("nload1", "nfixed", 1), nload("nload1", "nbit0", 1), nload("nload1", "pload2", 1),
-              nload("nload2", "pload2", 1), nload("nload2", "pbias", 1)]
+    middle = [nload("nload1", "nmirrorcas", 1), nload("nload1", "pbias", 1), nload("nload1", "pload1", 1),
+              nload("nload2", "pload1", 1), nload("nload1", "nfixed", 1), nload("nload1", "nbit0", 1),
+              nload("nload1", "pload2", 1), nload("nload2", "pload2", 1), nload("nload2", "pbias", 1),
+              nload("nload2", "nmirrorcas", 1)]
     n_loads = [("VSS", left + middle + right)]
 
     # p loads with every copy
@@ -106,21 +107,24 @@ def rows():
                 + list(reversed(half)))]
 
     # n-side stack and p-side stack feed, with the cascodes and their bias
-    xp8 = nmos(4, 6, 4, "pmirror", "VSS", "pstack")
-    xp7 = nmos(4, 6, 4, "pmirror", "VSS", "pmirror")
+    xp8 = nmos(4, 6, 4, "pmirror", "VSS", "pm8")
+    xp7 = nmos(4, 6, 4, "pmirror", "VSS", "pm7")
     xn12 = nmos(2.5, 3, 2, "nstack", "ngate", "ncascode")
     xn10 = nmos(2.5, 3, 2, "nstack", "nmid", "nstack")
-    n_stack = [("VSS", [xp8, xp7, xp8, xn12, xn10, xn12,
+    xp8c = nmos(4, 1, 2, "nbiasmid", "pm8", "pstack")
+    n_stack = [("VSS", [xp8c, xp8, xp7, xp8, xp8c, nmos(4, 1, 2, "nbiasmid", "pm7", "pmirror"), xn12, xn10, xn12,
                         nmos(4, 1, 1, "nbias", "ncascode6", "nmirror"),
                         nmos(4, 1, 1, "nbias", "ncascode9", "nstack"),
                         nmos(5, 0.5, 2, "READY", "ncascode", "VDD"),
                         nmos(0.5, 1, 1, "nbias", "nbiasmid", "nbias"),
-                        nmos(1, 3, 2, "nbiasmid", "VSS", "nbiasmid")])]
+                        nmos(1, 6, 1, "nbiasmid", "VSS", "nbiasmid")])]
 
     # p-side stack and n-side stack feed, each stack device in a well on its own source
-    xn8 = pmos(4, 4, 4, "nmirror", "VDD", "nstack")
-    xn7 = pmos(4, 4, 4, "nmirror", "VDD", "nmirror")
-    p_stack = [("VDD", [xn8, xn7, xn8,
+    xn8 = pmos(4, 4, 4, "nmirror", "VDD", "nm8")
+    xn7 = pmos(4, 4, 4, "nmirror", "VDD", "nm7")
+    xn8c = pmos(4, 1, 4, "nmirrorcas", "nm8", "nstack")
+    p_stack = [("VDD", [xn8c, xn8, xn7, xn8, xn8c, pmos(4, 1, 4, "nmirrorcas", "nm7", "nmirror"),
+                        pmos(1, 4, 1, "nmirrorcas", "VDD", "nmirrorcas"),
                         pmos(4, 1, 1, "pbias", "pcascode6", "pmirror"),
                         pmos(4, 1, 1, "pbias", "pcascode9", "pstack"),
                         pmos(5, 0.5, 2, "READYB", "pcascode", "VSS"),
