@@ -26,6 +26,14 @@ xdut vddcomparator 0 sense ref out bias vddcomparator comparator
 * down level shifter input
 cload out 0 20f
 
+* held, READY low with the bias present and the sense node high, the state of a power-up below READY's threshold
+vsensehigh sensehighsource 0 {vdd - 0.3}
+rsensehigh sensehighsource sensehigh 100
+ibiasheld biasheld 0 10u
+vmeterheld vdd vddheld 0
+xheld vddheld 0 sensehigh ref outheld biasheld 0 comparator
+cloadheld outheld 0 20f
+
 .control
 tran 5n 50u
 let outhalf = v(out) - v(vdd) / 2
@@ -39,5 +47,9 @@ echo "delay_fall_us = $&delay_fall_us"
 meas tran idd_avg avg i(vmeter) from=25u to=29u
 let idd_ua = idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
+* held, only the bias diode's 10 uA should flow
+meas tran idd_held avg i(vmeterheld) from=25u to=29u
+let idd_held_ua = idd_held * 1e6
+echo "idd_held_ua = $&idd_held_ua"
 .endc
 .end

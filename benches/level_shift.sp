@@ -44,6 +44,16 @@ XLOADREADY READYLOAD READYOUT VDDD 0 sg13g2_buf_1
 ccmpwire CMPOUT 0 3f $ wire load estimate
 creadywire READYOUT 0 3f $ wire load estimate
 
+* ready with VDD missing and at 0.5 V, where the first inverter has no supply, logic supply up
+vvddmissing VDDMISSING 0 0
+vvddlow VDDLOW 0 0.5
+XMISSING VDDMISSING 0 VDDD 0 0 0 0 0 TNM4 TNM3 TNM2 TNM1 TNM0 TPM4 TPM3 TPM2 TPM1 TPM0
++ 0 CMPMISSING 0 READYMISSING level_shift
+XLOW VDDLOW 0 VDDD 0 0 0 0 0 TNL4 TNL3 TNL2 TNL1 TNL0 TPL4 TPL3 TPL2 TPL1 TPL0
++ 0 CMPLOW 0 READYLOW level_shift
+XLOADMISSING READYMISSINGLOAD READYMISSING VDDD 0 sg13g2_buf_1
+XLOADLOW READYLOWLOAD READYLOW VDDD 0 sg13g2_buf_1
+
 .control
 tran 0.1n 2u 0 0.5n
 
@@ -124,5 +134,14 @@ echo "up_fall_ns = $&up_fall_ns"
 echo "down_rise_ns = $&down_rise_ns"
 echo "down_fall_ns = $&down_fall_ns"
 echo "idd_static_na = $&idd_static_na"
+
+* ready level without a supply for its first inverter
+meas tran ready_missing max v(READYMISSING) from=0.1u to=2u
+meas tran ready_low max v(READYLOW) from=0.1u to=2u
+let ready_unpowered_v = ready_missing
+if ready_low > ready_missing
+  let ready_unpowered_v = ready_low
+end
+echo "ready_unpowered_v = $&ready_unpowered_v"
 .endc
 .end

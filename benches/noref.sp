@@ -6,8 +6,8 @@ minab supply current and trim state with the bias current missing
 * enable raised during a 5 us supply ramp with IREF left open
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=0
 
-* relax the tolerances in this deck alone, which reads settled supply currents and runs at every
-* mismatch sample; chgtol alone halves the Newton iterations, and the code and currents stayed the same to 1 nA
+* relax the tolerances in this deck alone, which reads settled supply currents over a long run;
+* chgtol alone halves the Newton iterations, and the code and currents stayed the same to 1 nA
 * keep gear, because trapezoidal integration with these tolerances stopped on a too small timestep
 .options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
@@ -17,18 +17,20 @@ vsource VSRC 0 {vdd/2}
 
 .control
 save v(done) v(out) v(vddd) i(vsupply)
-tran 0.1u 50u 0 0.2u
+* run 10 ms, long after the clock has stopped, so the floating nodes have settled
+* leave out the largest step, so the step argument sets it, and the sources' edges still get their breakpoints
+tran 10u 10m
 
-* supply current once the clock has run out
-meas tran idd_vdd avg i(vsupply) from=40u to=50u
+* supply current once settled
+meas tran idd_vdd avg i(vsupply) from=9m to=10m
 let vdd_ma = -idd_vdd*1e3
 echo "vdd_ma = $&vdd_ma"
 
 * done level as a logic value
-meas tran done_v max v(done) from=10u to=50u
-meas tran logic_v find v(vddd) at=50u
+meas tran done_v max v(done) from=10u to=10m
+meas tran logic_v find v(vddd) at=10m
 let done = done_v gt 0.5*logic_v
 echo "done = $&done"
-meas tran out_v find v(out) at=50u
+meas tran out_v find v(out) at=10m
 .endc
 .end

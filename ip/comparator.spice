@@ -19,7 +19,12 @@ XMMIRROR FIRST MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 
 * second stage
 * twice the mirror at twice its current, so FIRST rests near the mirror voltage
-XMSECOND SECOND FIRST VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+XMSECOND SECOND FIRST RUN VSS sg13_hv_nmos w=8u l=4u ng=2
+
+* second stage cut while READY is low
+* the hold then meets no opposing device, however high SENSE floats without IREF
+* 4 um at 0.45 um drops 1.4 mV at 4 uA, so FIRST's resting level barely moves
+XMRUN RUN READY VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * hold while the bias is missing
 * pull SECOND to VDD while READY is low, or it floats near mid-supply and the inverter draws 80 uA at ff_hot

@@ -29,6 +29,27 @@ XPO OUT INB VDDD VDDD sg13_hv_pmos w=2u l=0.45u ng=1 $ hv gate takes VDD, source
 
 .ends level_shift_down
 
+.subckt level_shift_ready VDD VSS VDDD IN OUT
+
+* A first inverter on VDD sets the edges at mid-supply, as in level_shift_down.
+XNI INB IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, drives one gate
+XPI INB IN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ twice the nmos for a mid-supply threshold
+
+* complement on the logic supply
+* The first inverter has no supply while VDD is low, so a second complement from VDDD holds OUT low until IN rises.
+* Its threshold sits near half of VDDD, and IN reaches VDD only once READY's detector has seen the supply.
+XNL INLOGIC IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, it only enables the output
+XPL INLOGIC IN VDDD VDDD sg13_hv_pmos w=1u l=0.45u ng=1 $ hv gate takes VDD and is off with IN high
+
+* output nor on the logic supply, high only when both complements are low
+* INB falls last on a rising IN and rises first on a falling one, so it alone times both edges
+XNO OUT INB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ as in level_shift_down
+XNE OUT INLOGIC VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds OUT low while VDD is missing
+XPE PULLUP INLOGIC VDDD VDDD sg13_hv_pmos w=6u l=0.45u ng=1 $ three times XPO, so the stack slows the rise by only 0.1 to 0.2 ns
+XPO OUT INB PULLUP VDDD sg13_hv_pmos w=2u l=0.45u ng=1 $ as in level_shift_down, so INB keeps its load
+
+.ends level_shift_ready
+
 .subckt level_shift VDD VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPIN CMPOUT READYIN READYOUT
 
 * trim code up to the K array
@@ -40,6 +61,6 @@ XUP0 VDD VSS VDDD D0 TN0 TP0 level_shift_up
 
 * comparator and ready flag down to the logic
 XDOWNCMP VDD VSS VDDD CMPIN CMPOUT level_shift_down
-XDOWNREADY VDD VSS VDDD READYIN READYOUT level_shift_down
+XDOWNREADY VDD VSS VDDD READYIN READYOUT level_shift_ready
 
 .ends level_shift
