@@ -1,0 +1,139 @@
+minab output devices while READY is low, through a slow VDD ramp and a slow IREF ramp
+
+.include ip/minab_analog.spice
+
+* first run, VDD from 0 to 3.0 V in 1 ms with IREF present
+* the second brings VDD to 3.6 V in 10 us with IREF missing, rests 20 us, then ramps IREF from 0 to 20 uA in 100 us
+* start it from no supply, because the operating point with the bias missing and VDD up failed at ff_cold,
+* needed a transient one at ss_cold, and left the floating VA wherever the tolerances put it
+.param supply_end=3.0 supply_ramp=1m
+.param iref_start=20u iref_end=20u iref_delay=1u iref_ramp=100u
+
+* relax the tolerances as the ramp bench does, which keeps the 1 ms run short
+* keep gear, because trapezoidal integration with these tolerances stopped on a too small timestep
+.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+
+* supplies, VDDD steady at its corner value
+vsupply VDD 0 pwl(0 0 {supply_ramp} {supply_end})
+vlogic VDDD 0 {vddd}
+vground_out VSSO 0 0
+
+* mid-supply reference, following the ramp
+vmid MID 0 pwl(0 0 {supply_ramp} {supply_end/2})
+rref MID REF 100
+
+* bias current drawn out of the pin by a kit nmos mirror
+ireference 0 REFDIODE pwl(0 {iref_start} {iref_delay} {iref_start} {iref_delay + iref_ramp} {iref_end})
+xreferencediode REFDIODE REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
+xreferencesink IREFSINK REFDIODE 0 0 sg13_hv_nmos w=40u l=10u ng=4
+vreference_meter IREF IREFSINK 0
+
+* input at mid supply through its source impedance
+* the meter reads the feedback resistor's current, which leaves through the input resistor
+vsource VSRC 0 pwl(0 0 {supply_ramp} {supply_end/2})
+rsource VSRC VINSOURCE 50
+vfeedback_meter VIN VINSOURCE 0
+
+* line load to mid supply, each element on its own meter
+vload_meter OUT LOADR 0
+rload LOADR LOADMID 300
+vload LOADMID 0 pwl(0 0 {supply_ramp} {supply_end/2})
+vcap_meter OUT LOADC 0
+cload LOADC 0 150p
+
+* trim held at the start code
+vcode4 D4 0 {vddd}
+vcode3 D3 0 0
+vcode2 D2 0 0
+vcode1 D1 0 0
+vcode0 D0 0 0
+
+xdut VDD 0 VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 CMP READY minab_analog
+ccompare CMP 0 5f
+cready READY 0 5f
+
+.control
+save v(vdd) v(vddd) v(ready) v(xdut.readya) v(xdut.va) i(vground_out) i(vload_meter) i(vcap_meter) i(vfeedback_meter) i(vreference_meter)
+
+* supply ramp
+tran 1u 1.05m 0 2u
+
+* M32 is the VSSO current, M31 that plus every current leaving OUT
+let device_n = i(vground_out)
+let device_p = i(vground_out) + i(vload_meter) + i(vcap_meter) + i(vfeedback_meter)
+let device = 0.5*(device_n + device_p + abs(device_n - device_p))
+
+* ready low is READYA below half of VDD, and counts wherever it falls
+* judge its first rise only above 2 V of VDD, below READY's threshold at every corner,
+* because READYA follows VDD for a moment near 1 V in a fast supply ramp with IREF missing
+let ready_low = v(xdut.readya) lt 0.5*v(vdd)
+let risen = integ((1 - ready_low) * (v(vdd) gt 2)) gt 0
+let held = device * ready_low
+let ramp_device_ua = vecmax(held) * 1e6
+let ramp_peak_vdd = vecmax(v(vdd) * (held ge vecmax(held)))
+let ramp_m32_ua = vecmax(device_n * ready_low) * 1e6
+let ramp_m31_ua = vecmax(device_p * ready_low) * 1e6
+echo "ramp_device_ua = $&ramp_device_ua"
+echo "ramp_peak_vdd = $&ramp_peak_vdd"
+echo "ramp_m32_ua = $&ramp_m32_ua"
+echo "ramp_m31_ua = $&ramp_m31_ua"
+
+* the clamps' own state, READYA below a tenth of VDD before its first rise, which leaves out its edges
+let clamped = device * (v(xdut.readya) lt 0.1*v(vdd)) * (1 - risen)
+let ramp_clamped_ua = vecmax(clamped) * 1e6
+let ramp_clamped_vdd = vecmax(v(vdd) * (clamped ge vecmax(clamped)))
+let ready_vdd = vecmax(v(vdd) * (1 - risen))
+let ready_relapse_us = vecmax(integ(ready_low * risen)) * 1e6
+echo "ramp_clamped_ua = $&ramp_clamped_ua"
+echo "ramp_clamped_vdd = $&ramp_clamped_vdd"
+echo "ready_vdd = $&ready_vdd"
+echo "ready_relapse_us = $&ready_relapse_us"
+set ramp_result = "$&ramp_device_ua"
+
+* logic-side ready while VDD is below 2.4 V
+let early = (v(ready) gt 0.5*v(vddd)) * (v(vdd) lt 2.4)
+let ready_early = vecmax(early)
+let ready_early_vdd = vecmax(v(vdd) * early)
+echo "ready_early = $&ready_early"
+echo "ready_early_vdd = $&ready_early_vdd"
+
+* reference ramp at the top of the supply
+alterparam supply_end=3.6
+alterparam supply_ramp=10u
+alterparam iref_start=0
+alterparam iref_delay=30u
+reset
+tran 0.1u 140u 0 0.2u
+
+let device_n = i(vground_out)
+let device_p = i(vground_out) + i(vload_meter) + i(vcap_meter) + i(vfeedback_meter)
+let device = 0.5*(device_n + device_p + abs(device_n - device_p))
+let ready_low = v(xdut.readya) lt 0.5*v(vdd)
+let risen = integ((1 - ready_low) * (v(vdd) gt 2)) gt 0
+let held = device * ready_low
+let reference_device_ua = vecmax(held) * 1e6
+let reference_peak_iref_ua = vecmax(i(vreference_meter) * (held ge vecmax(held))) * 1e6
+let reference_m32_ua = vecmax(device_n * ready_low) * 1e6
+let reference_m31_ua = vecmax(device_p * ready_low) * 1e6
+echo "reference_device_ua = $&reference_device_ua"
+echo "reference_peak_iref_ua = $&reference_peak_iref_ua"
+echo "reference_m32_ua = $&reference_m32_ua"
+echo "reference_m31_ua = $&reference_m31_ua"
+
+let clamped = device * (v(xdut.readya) lt 0.1*v(vdd)) * (1 - risen)
+let reference_clamped_ua = vecmax(clamped) * 1e6
+let reference_clamped_iref_ua = vecmax(i(vreference_meter) * (clamped ge vecmax(clamped))) * 1e6
+let ready_iref_ua = vecmax(i(vreference_meter) * (1 - risen)) * 1e6
+let reference_relapse_us = vecmax(integ(ready_low * risen)) * 1e6
+meas tran va_before_iref find v(xdut.va) at=30u
+echo "reference_clamped_ua = $&reference_clamped_ua"
+echo "reference_clamped_iref_ua = $&reference_clamped_iref_ua"
+echo "ready_iref_ua = $&ready_iref_ua"
+echo "reference_relapse_us = $&reference_relapse_us"
+
+* the larger of the two runs
+let ramp_device_ua = $ramp_result
+let device_ua = 0.5*(ramp_device_ua + reference_device_ua + abs(ramp_device_ua - reference_device_ua))
+echo "device_ua = $&device_ua"
+.endc
+.end
