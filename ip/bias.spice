@@ -6,7 +6,7 @@
 
 * reference diode, cascoded
 * the diode is closed at the cascode drain, so IREF sits one VSG (about 1 V) below VDD
-* 160 um2 with gm/ID near 5 gives 0.26% current sigma against the comparison copy
+* 160 um2 with gm/ID near 5 gives about 0.39% current sigma against the comparison copy
 XMREF REFSOURCE IREF VDD VDD sg13_hv_pmos w=40u l=4u ng=40
 XMREFCAS IREF CASCODE REFSOURCE VDD sg13_hv_pmos w=40u l=1u ng=40
 
@@ -62,10 +62,21 @@ XRBOTTOM4 DIVIDE9 VSS VSS rppd w=0.5u l=48.1u b=3
 XMSUPPLYLOAD SUPPLYLOW IREF VDD VDD sg13_hv_pmos w=4u l=4u ng=4
 XMSUPPLYSENSE SUPPLYLOW SUPPLYTAP VSS VSS sg13_hv_nmos w=2u l=10u ng=1
 
+* supply hysteresis
+* without it READY chattered at its threshold in a slow ramp, since the bias moved as the clamps let go
+* one IREF finger, 0.5 uA into the tap's 240 kohm while READY is high, lowers the fall threshold by about 0.3 V
+XMSUPPLYHYST SUPPLYHYST IREF VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMSUPPLYHYSTSWITCH SUPPLYTAP READYB SUPPLYHYST VDD sg13_hv_pmos w=1u l=0.45u ng=1
+
 * reference detector
 * the IREF copy of 2.5 uA overcomes a pull-up of 0.5 to 1.5 uA, so REFLOW falls only while IREF flows
 XMREFPULLUP REFLOW VSS VDD VDD sg13_hv_pmos w=0.5u l=50u ng=1
 XMREFSENSE REFLOW NGATE VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+
+* reference hysteresis
+* a second sense copy switched in while READY is high halves the IREF at which READY falls again
+XMREFHYST REFHYST NGATE VSS VSS sg13_hv_nmos w=5u l=4u ng=1
+XMREFHYSTSWITCH REFLOW READY REFHYST VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ready, high when both detector nodes are low
 * near-minimum static gates, since they switch only at power-up
@@ -77,5 +88,11 @@ XMINV1P READYB READYNOR VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMINV1N READYB READYNOR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMINV2P READY READYB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMINV2N READY READYB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* wire load estimate
+CWSUPPLYLOW SUPPLYLOW VSS 5f
+CWREFLOW REFLOW VSS 5f
+CWREADYNOR READYNOR VSS 5f
+CWREADYB READYB VSS 5f
 
 .ends bias

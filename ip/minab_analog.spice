@@ -12,5 +12,6 @@ cwire_sum SUM VSS 0.2p
 cwire_va VA VSS 0.3p
 cwire_sense SENSE VSS 0.3p
 cwire_out OUT VSS 1p
+cwire_ready READYA VSS 50f
 
 .ends minab_analog

@@ -6,4 +6,8 @@ The cause is VA. With the bias missing, the input stage's output floats, and its
 
 The IREF ramp now starts from no supply. VDD rises to 3.6 V in 10 µs with IREF missing, rests for 20 µs, and IREF then ramps from 0 to 20 µA in 100 µs. The operating point is then the trivial one at every corner, and VA settles between 0.18 V (ff_hot) and 0.45 V (ss_cold) before IREF arrives, so the ramp reads M32, 123 to 302 µA with the output stage extracted. The start from VA at VDD, which loads M31 instead, is not part of the bench.
 
-In this fast ramp READYA follows VDD for a moment near 1.0 V at ss_hot, where the reference detector's long pull-up lags the supply. The bench therefore judges READYA's first rise only above 2 V of VDD, below the detector's threshold at every corner, in the figures that separate the clamps' own state from the edges. The row's figure counts every moment that READYA is below half of VDD.
+In this fast ramp READYA follows VDD for a moment near 1.0 V at ss_hot, where the reference detector's long pull-up lags the supply. The bench therefore takes READYA's first rise only above 2 V of VDD when it times the threshold and looks for a fall back.
+
+Counting READY as low below half of VDD put READY's own edge into the row, where the clamps let go by design and the output devices start to conduct. The figure then moved with the time step (at ss_hot, 36.7 µA with reltol 1e-4 and 11.6 µA with a 0.5 µs step, both at VDD 2.78 V, READY's threshold). The row now counts READYA below a tenth of VDD, which leaves the edge out but still counts any fall back after READY's first rise.
+
+With the relative tolerance alone relaxed, the IREF run at ff_hot read 26.1 µA in M31 and 20.3 µA in M32 at 3.0 µs, while VDD passed 1.07 V in its 10 µs rise with IREF missing (extracted, `signoff sim`). The clamps are weak and lag a supply that fast. That rise only brings the bench to 3.6 V, so the IREF run is judged from 30 µs on, once VDD has settled, and the slow supply case is the first run's.
