@@ -2,7 +2,15 @@
 
 MINAB is a class-AB line driver IP on IHP SG13G2. It drives 2 Vpp into a 300 Ω ∥ 150 pF cable from one 3.0 to 3.6 V supply over -40 to 125 °C, at a quiescent current that a start-up search trims to 400 µA. It runs as an inverting unity-gain stage with two on-chip 5 kΩ rppd resistors about a mid-supply reference, so its input pair never follows the swing. Every analog device is an sg13_hv MOS, a kit rppd resistor or a kit cap_cmim capacitor, and the trim logic is synthesisable SystemVerilog.
 
-The output stage follows section II of "Class-AB Large-Swing CMOS Buffer Amplifier with Controlled Bias Current" (Kih, Chang, Jeong and Kim). Two low-gain error amplifiers each drive one common-source output device and pin its idle current to I_OUT = ½·(W/L)32/(W/L)3·I0. A 5-bit array scales the n-side amplifier's mirror device M13 over K = 0.6 to 1.4. At enable, a successive-approximation search on a 1 MHz clock compares a 1:20 sense copy of the n-side output device with a cascoded copy of the 20 µA reference and freezes the code nearest 400 µA.
+The output stage follows section II of "Class-AB Large-Swing CMOS Buffer Amplifier with Controlled Bias Current" (Kih, Chang, Jeong and Kim). Two low-gain error amplifiers each drive one common-source output device through a follower and pin its idle current. A 5-bit array scales the n-side amplifier's mirror device M13 over K = 0.6 to 1.4. At enable, a successive-approximation search on a 1 MHz clock compares a 1:20 sense copy of the n-side output device with a cascoded copy of the 20 µA reference and freezes the code nearest 400 µA.
+
+### Quiescent-current law
+
+In section II the stack M10 and M11 and the follower M12 with its sink M13 carry one current, M13's copy of the load M3, and M10 and M11 have the sizes of M12 and M13, so M32's gate copies M13 and equations 1 and 2 give I_OUT = ½·(W/L)32/(W/L)3·I0 (equation 3). MINAB feeds the stack with the difference of two load copies, 2·I6 − I9, so that the stack current triples at full drive and lifts M32's gate ceiling at 3.0 V, and it draws M11 as two fingers of M32. M32's gate then copies M11, and equation 1 with M11 in place of M13 gives
+
+I32 = (W/L)32/(W/L)11 · (2·I6 − I9)
+
+where the follower M12 runs at M10's density. That is code 13 of the array, whose 36 fingers at 1 µA carry twice the stack current into a follower of twice M10's width. With 22 µA in each load that is 20 · (2·16 − 14) µA = 360 µA. Section II's equation 3 would give 852 µA for the same devices. The array moves M32's overdrive away from that point by the (1 − √K) term of equation 4, and the search trims the rest. The stage bench (`make sim BENCH=stage`) prints the law as law_ua beside its code sweep, with iq_code13_ua and law_error_pct at every corner.
 
 ```
             Rf 5k (rppd)
