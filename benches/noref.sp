@@ -6,10 +6,10 @@ minab supply current and trim state with the bias current missing
 * enable raised during a 5 us supply ramp with IREF left open
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=0
 
-* relax the tolerances in this deck alone, which reads settled supply currents over a long run;
-* chgtol alone halves the Newton iterations, and the code and currents stayed the same to 1 nA
-* keep gear, because trapezoidal integration with these tolerances stopped on a too small timestep
-.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+* relax the tolerances in this deck alone, which reads settled supply currents over a long run
+* keep chgtol at its default, since at 1e-13 the step grew across the fast edges of small nodes and
+* stopped on a too small timestep, and keep gear, because trapezoidal integration stopped as well
+.options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 

@@ -7,8 +7,8 @@
 .param move_start=60u move_time=10u
 
 * relax the tolerances as the cal bench does, which reads settled currents the same way
-* keep gear, because trapezoidal integration with these tolerances stopped on a too small timestep
-.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+* keep chgtol at its default and gear, as the cal bench does
+.options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
 
 * supplies
 vsupply VDD 0 pwl(0 0 {ramp_time} {supply_first} {move_start} {supply_first} {move_start + move_time} {supply_second})

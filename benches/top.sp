@@ -6,9 +6,10 @@ minab whole circuit, 2 Vpp at 1 kHz after calibration
 * enable raised during a 5 us supply ramp, so the search must wait for READY
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 
-* relax the tolerances in this deck alone, whose limit lies far above the error that they add,
-* because the run is long and the full tolerances made it the slowest of the sign-off
-.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+* relax the absolute tolerances in this deck alone, whose limit lies far above the error that they add
+* keep reltol at the configuration's 1e-4, since at 1e-3 the run stopped on a too small timestep
+* where SENSE swings through the comparator's trip at a zero crossing of the output
+.options chgtol=1e-14 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 

@@ -95,4 +95,11 @@ CWREFLOW REFLOW VSS 5f
 CWREADYNOR READYNOR VSS 5f
 CWREADYB READYB VSS 5f
 
+* the internal nodes get theirs too, since without them the whole circuit's transients stopped on
+* timestep as the detector tripped at power-up, mostly at the cold corners
+CWSUPPLYTAP SUPPLYTAP VSS 5f
+CWSUPPLYHYST SUPPLYHYST VSS 5f
+CWREFHYST REFHYST VSS 5f
+CWNORSERIES NORSERIES VSS 5f
+
 .ends bias

@@ -19,12 +19,14 @@ XMMIRROR FIRST MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 
 * second stage
 * twice the mirror at twice its current, so FIRST rests near the mirror voltage
-XMSECOND SECOND FIRST RUN VSS sg13_hv_nmos w=8u l=4u ng=2
+XMSECOND RUN FIRST VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 
 * second stage cut while READY is low
 * the hold then meets no opposing device, however high SENSE floats without IREF
-* 4 um at 0.45 um drops 1.4 mV at 4 uA, so FIRST's resting level barely moves
-XMRUN RUN READY VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* cut on the drain side, where RUN rests at VSS under XMSECOND
+* a source-side cut left RUN to float up through it, and cold corners stopped on timestep at power-up
+* 4 um at 0.45 um drops 1.4 mV at 4 uA, which the second stage's gain makes small
+XMRUN SECOND READY RUN VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
 * hold while the bias is missing
 * pull SECOND to VDD while READY is low, or it floats near mid-supply and the inverter draws 80 uA at ff_hot
@@ -38,5 +40,8 @@ XMINVN OUT SECOND VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * wire load estimate
 CWFIRST FIRST VSS 10f
 CWSECOND SECOND VSS 10f
+
+* RUN gets one as well, since without it the swing bench at ss_cold stopped on timestep as SENSE crossed the trip
+CWRUN RUN VSS 10f
 
 .ends comparator

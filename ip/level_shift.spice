@@ -48,6 +48,12 @@ XNE OUT INLOGIC VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds OUT low while VDD
 XPE PULLUP INLOGIC VDDD VDDD sg13_hv_pmos w=6u l=0.45u ng=1 $ three times XPO, so the stack slows the rise by only 0.1 to 0.2 ns
 XPO OUT INB PULLUP VDDD sg13_hv_pmos w=2u l=0.45u ng=1 $ as in level_shift_down, so INB keeps its load
 
+* wire load estimate
+* PULLUP floats between two off devices until READY rises, and without a load the power-up transients
+* stopped on timestep at ff_cold as it did
+CWPULLUP PULLUP VSS 5f
+CWINLOGIC INLOGIC VSS 5f
+
 .ends level_shift_ready
 
 .subckt level_shift VDD VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPIN CMPOUT READYIN READYOUT

@@ -32,8 +32,8 @@ xn10 nstack nstack nmid VSS sg13_hv_nmos w=5u l=3u ng=2
 xn11 nmid nmid VSS VSS sg13_hv_nmos w=25u l=1.6u ng=2
 
 * follower, 40 uA at code 16
-* M12's drain follows the supply at about 1.15 V below it, not M10's drain voltage, which costs about 1% of I_Q
-* from 3.0 to 3.6 V
+* M12's drain sits about 1.2 V below READY, not at M10's drain voltage, so it moves with the supply
+* and adds about 1.2% to I_Q from 3.0 to 3.6 V
 * the cascode's gate is READY, so the follower has no supply while the bias is missing or partial
 * wide and short to keep the gate ceiling at ss_cold and 3.0 V
 xn12c VDD READY ncascode VSS sg13_hv_nmos w=10u l=0.5u ng=2

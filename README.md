@@ -30,14 +30,14 @@ CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
 | Block | File | Contents | Current from VDD at the start code (µA) |
 |---|---|---|---|
 | input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 167.0 |
-| output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, Miller capacitors with MOS nulling resistors, READY clamp | 559.7, of which 384.2 in M31 and M32 |
-| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector | 139.8 |
-| comparator | ip/comparator.spice | continuous time, two stages and an inverter, second stage held while READY is low | 16.7 |
-| level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, two down shifters | below 0.001 |
+| output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, stack feeds cascoded from rail-referred diodes, followers cut by READY, Miller capacitors with MOS nulling resistors, READY clamp | 561.1, of which 379.3 in M31 and M32 |
+| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector with hysteresis on the supply and on IREF | 140.1 |
+| comparator | ip/comparator.spice | continuous time, two stages and an inverter, second stage cut and held while READY is low | 14.7 |
+| level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, a down shifter for CMP and one for READY that stays low without VDD | below 0.001 |
 | feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | none |
 | minab_trim | rtl/minab_trim.sv | synchronisers, 8-cycle wait, four cycles a bit, start code 16 | on VDDD |
 
-The block currents are from the supply bench (`make sim BENCH=supply`), an operating point at tt, 3.3 V and 27 °C with the output stage extracted from its layout, the trim held at the start code and each block on its own branch of VDD, 883.3 µA in all. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
+The block currents are from the supply bench (`make sim BENCH=supply`), an operating point at tt, 3.3 V and 27 °C with the output stage extracted from its layout, the trim held at the start code and each block on its own branch of VDD, 883.0 µA in all. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
 
 ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim logic through ngspice's d_cosim with Icarus and drives its outputs with sg13g2_stdcell buffers. Neither is listed as a cell, and the benches of the whole circuit include both.
 
@@ -58,7 +58,7 @@ ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim 
 | DONE | output | VDDD | high once the trim code is frozen |
 | CODE[4:0] | output | VDDD | trim code, for test |
 
-While READY is low, the output stage holds both output devices off and the comparator holds its second stage, so with IREF missing VDD draws at most 0.1 mA and DONE stays low. Rising EN starts the search once READY (IREF present and VDD above about 2.7 V) has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
+READY rises once the IREF copy is present and VDD is above about 2.7 V, and its detector has hysteresis: it falls again about 0.3 V lower, or at about half the IREF at which it rose. While READY is low the followers' cascodes cut both followers from their supply, weak clamps hold both output devices off, and the comparator's second stage is cut from VSS and held at VDD. With IREF missing or only partly present, or VDD below the threshold, neither output device then carries more than 10 µA and DONE stays low. The READY that reaches the logic is low whenever VDD is below the threshold and VDDD is present. Rising EN starts the search once READY has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
 
 ## Layout
 
@@ -67,13 +67,13 @@ The core drawn is the whole output_stage cell, placed by layout/output_stage.py 
 | Group | Drawing |
 |---|---|
 | EA_N pair, EA_P pair | ABBA in two-finger runs, one dummy finger at each end |
-| n loads with every copy (K array, stack feed, minimum-current copies) | one row, mirrored about its centre, array bits spread from the ends inwards |
-| p loads with every copy | one row, mirrored about its centre |
-| stack feed and stack, both sides | each mirror split about its diode (4, 4, 4 and 2, 2, 2 fingers) |
+| n loads with every copy (K array, stack feed, minimum-current copies, the feeds of pbias and nmirrorcas) | one row, mirrored about its centre, array bits spread from the ends inwards |
+| p loads with every copy, the feed of nbias among them | one row, mirrored about its centre |
+| stack feed and stack, both sides | each 1:2 mirror split about its diode (4, 4, 4 fingers) between its two cascodes, the stack split about M10 (2, 2, 2 fingers), then the copies' and the follower's cascodes and the bias diodes |
 | M32 with M32S and M11 | one row, M32S either side of M11 at the centre, dummies at the ends |
 | M31 with M11P | one row, M11P at the centre, dummies at the ends |
 
-Every ratio is a count of fingers of one width. `signoff run signoff/output_stage.toml` finds no DRC error in the kit's deck and an LVS match, on 2.23·10⁵ µm² of bounding box. The greatest distance from N+ active outside a well to a substrate tie is 16.85 µm, against 20 µm for LU.b, and no wide-metal spacing falls below the kit's rule (meas/rules.py). doc/layout.png shows the drawing (`make picture`).
+Every ratio is a count of fingers of one width. `signoff run signoff/output_stage.toml` finds no DRC error in the kit's deck and an LVS match, on 2.45·10⁵ µm² of bounding box. The greatest distance from N+ active outside a well to a substrate tie is 16.85 µm, against 20 µm for LU.b, and no wide-metal spacing falls below the kit's rule (meas/rules.py). doc/layout.png shows the drawing (`make picture`).
 
 ## Model
 

@@ -24,6 +24,14 @@ CLK, EN -> trim logic -> CODE[4:0] -> level shift -> K array of EA_N
                       -> DONE
 ```
 
+## Quiescent-current law
+
+The output stage follows section II of "Class-AB Large-Swing CMOS Buffer Amplifier with Controlled Bias Current" (Kih, Chang, Jeong and Kim), where M32's gate copies the stack device that matches it and equation 3 gives I_OUT = ½·(W/L)32/(W/L)3·I0. MINAB feeds its stack with the difference 2·I6 − I9 of two load copies, which triples the stack current at full drive and lifts M32's gate ceiling at 3.0 V, and draws M11 as two fingers of M32, so the stage sets
+
+I32 = (W/L)32/(W/L)11 · (2·I6 − I9)
+
+where the follower runs at M10's density, at code 13. With 22 µA in each load that is 20 · (2·16 − 14) µA = 360 µA, where section II's formula would give 852 µA for the same devices. The trim array moves M32's overdrive away from that point by the (1 − √K) term of the reference's equation 4, and the search trims the rest.
+
 ## Pins
 
 | Pin | Type | Domain | Function |
