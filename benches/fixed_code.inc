@@ -6,7 +6,8 @@ cready READY 0 5f
 
 
 * start newton near the working point, which with the output stage extracted still rarely converges
-* alone, so the configuration's short Newton budget passes soon to gmin stepping
+* alone, and the benches that include this now take their operating point from a supply ramp instead,
+* in runs that kept these lines
 .options itl2=500
 .nodeset v(OUT)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.va)={vdd/2} v(READY)={vddd} v(xdut.readya)={vdd}
 .nodeset v(xdut.xoutput.ngate)=0.74 v(xdut.xoutput.pgate)={vdd-0.8} v(xdut.xoutput.readyb)=0

@@ -46,6 +46,11 @@ cready READY CHIPGROUND 5f
 .nodeset v(xdut.xoutput.nstack)=2.0 v(xdut.xoutput.pstack)={vdd-1.93} v(xdut.tailn)={vdd-1.0} v(xdut.tailp)=0.84
 
 .control
+
+* take the operating point from a 20 us ramp of the sources held to 60 us, since gmin and source
+* stepping fail on the whole circuit and the plain transient fallback stopped at tt
+optran 0 0 0 100n 60u 20u
+
 save v(out)
 ac dec 10 100 10k
 meas ac out_db find vdb(out) at=1k

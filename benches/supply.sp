@@ -17,6 +17,11 @@ xcomparator VDDCOMPARATOR 0 SENSE REF CMPA BIASCMP READYA comparator
 xshift VDDSHIFT 0 VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPA CMP READYA READY level_shift
 
 .control
+
+* take the operating point from a 20 us ramp of the sources held to 60 us, since gmin and source
+* stepping fail on the whole circuit and the plain transient fallback stopped at tt
+optran 0 0 0 100n 60u 20u
+
 op
 let input_ua = i(vinput) * 1e6
 let output_ua = i(voutput) * 1e6

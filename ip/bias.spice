@@ -93,7 +93,10 @@ XMINV2N READY READYB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 CWSUPPLYLOW SUPPLYLOW VSS 5f
 CWREFLOW REFLOW VSS 5f
 CWREADYNOR READYNOR VSS 5f
-CWREADYB READYB VSS 5f
+
+* READYB carries ten times the others, which slows the trip's loop through the hysteresis switch
+* and keeps the power-up transients at ff_cold from stopping on timestep as READY rises
+CWREADYB READYB VSS 50f
 
 * the internal nodes get theirs too, since without them the whole circuit's transients stopped on
 * timestep as the detector tripped at power-up, mostly at the cold corners

@@ -10,7 +10,17 @@ In section II the stack M10 and M11 and the follower M12 with its sink M13 carry
 
 I32 = (W/L)32/(W/L)11 · (2·I6 − I9)
 
-where the follower M12 runs at M10's density. That is code 13 of the array, whose 36 fingers at 1 µA carry twice the stack current into a follower of twice M10's width. With 22 µA in each load that is 20 · (2·16 − 14) µA = 360 µA. Section II's equation 3 would give 852 µA for the same devices. The array moves M32's overdrive away from that point by the (1 − √K) term of equation 4, and the search trims the rest. The stage bench (`make sim BENCH=stage`) prints the law as law_ua beside its code sweep, with iq_code13_ua and law_error_pct at every corner.
+where the follower M12 runs at M10's density. That is code 13 of the array, whose 36 fingers at 1 µA carry twice the stack current into a follower of twice M10's width. With 22 µA in each load that is 20 · (2·16 − 14) µA = 360 µA. Section II's equation 3 would give 852 µA for the same devices. The array moves M32's overdrive away from that point by the (1 − √K) term of equation 4, and the search trims the rest. The stage bench (`make sim BENCH=stage`) prints the law as law_ua beside its code sweep, with iq_code13_ua and law_error_pct. Its runs at each corner (`signoff sim`, output stage extracted) read as follows, the last column being the change of I_Q at code 16 from 3.0 to 3.6 V.
+
+| Corner | I_Q at code 13 (µA) | Law (µA) | Error (%) | I_Q at code 16 (µA) | Step at code 16 (%) | Supply change (%) |
+|---|---|---|---|---|---|---|
+| tt | 402.4 | 360 | 11.8 | 371.3 | 2.67 | 3.16 |
+| ss_cold | 389.9 | 360 | 8.3 | 360.2 | 2.62 | 3.68 |
+| ss_hot | 393.8 | 360 | 9.4 | 362.2 | 2.78 | 2.82 |
+| ff_cold | 413.3 | 360 | 14.8 | 382.6 | 2.56 | 3.41 |
+| ff_hot | 412.8 | 360 | 14.7 | 380.5 | 2.71 | 2.57 |
+
+The measured current lies 8 to 15% above the law, which is well inside the trim range, and the search trims the difference. The change with the supply is above the 1% that the trim budget books for it, and stays listed in signoff/pending.
 
 ```
             Rf 5k (rppd)
@@ -58,7 +68,7 @@ ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim 
 | DONE | output | VDDD | high once the trim code is frozen |
 | CODE[4:0] | output | VDDD | trim code, for test |
 
-READY rises once the IREF copy is present and VDD is above about 2.7 V, and its detector has hysteresis: it falls again about 0.3 V lower, or at about half the IREF at which it rose. While READY is low the followers' cascodes cut both followers from their supply, weak clamps hold both output devices off, and the comparator's second stage is cut from VSS and held at VDD. With IREF missing or only partly present, or VDD below the threshold, neither output device then carries more than 10 µA and DONE stays low. The READY that reaches the logic is low whenever VDD is below the threshold and VDDD is present. Rising EN starts the search once READY has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
+READY rises once the IREF copy is present and VDD is above a threshold of 2.48 V (ff_hot) to 2.83 V (ss_cold), 2.66 V at tt, and its detector has hysteresis. It falls again 0.27 to 0.34 V lower, at 2.21 to 2.50 V, or at about half the IREF at which it rose (bias bench, `signoff sim` at each corner, schematic). While READY is low the followers' cascodes cut both followers from their supply, weak clamps hold both output devices off, and the comparator's second stage is cut from VSS and held at VDD. With IREF missing or only partly present, or VDD below the threshold, neither output device then carries more than 10 µA and DONE stays low. The READY that reaches the logic is low whenever VDD is below the threshold and VDDD is present. Rising EN starts the search once READY has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
 
 ## Layout
 

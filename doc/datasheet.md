@@ -105,6 +105,6 @@ The loop gain is from the ac bench at each corner with the output stage extracte
 
 ## Power-up
 
-Raise EN only once VDD has reached 3.0 V. IREF may arrive before or after EN. The search waits for READY, which rises once the IREF copy is present and VDD is above about 2.7 V, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 30 to 31 µs after EN when READY is already high. Until READY rises both output devices are held off and VDD draws at most 0.1 mA. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds. EN low resets the code to 16 and DONE low at once, without a clock.
+Raise EN only once VDD has reached 3.0 V. IREF may arrive before or after EN. The search waits for READY, which rises once the IREF copy is present and VDD is above 2.48 to 2.83 V over the corners, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 30 to 31 µs after EN when READY is already high. READY falls again 0.27 to 0.34 V below the threshold at which it rose, or at about half its IREF. While READY is low the followers of both output devices lose their supply, so through a slow ramp of VDD or of IREF neither output device carries more than 10 µA, and with IREF missing VDD draws at most 0.1 mA once settled. The READY that the logic sees stays low whenever VDD is below the threshold and VDDD is present. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds. EN low resets the code to 16 and DONE low at once, without a clock.
 
 A power-down pin with a defined wake-up is not yet part of MINAB.

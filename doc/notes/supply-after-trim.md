@@ -20,4 +20,4 @@ Neither named path dominated. The cascode of the stack-feed copy, xn6c, had its 
 
 The stack-feed cascodes xn6c and xn9c now take their gate from nbias, a VSS-referred diode pair fed by one finger of each of EA_P's loads, and xp6c and xp9c from pbias, its VDD-referred dual fed from EA_N's loads. Each pair is a load finger below a device at the cascode's own density, so both copies sit at the load diodes' voltage (0.86 and 0.88 V against 0.92 V at ss_cold) at either supply. No bias comes from nstack or pstack, so the stage keeps its single operating point.
 
-With the same decks the change at code 10 fell to 5.7% at ss_cold and 5.2% at ff_cold. The paths that remain are spread: the p-side stack mirror xp7 and xp8 (about 1.9%), M12's own drain (1.2%), the input and the load following half the supply into M32's drain (0.9%), the n-side stack mirror (0.7%) and the tail copies (0.5%). The stage bench prints the change at code 16 as iq_supply_change_pct. It is above the 1% that the trim budget books, and the rows iq_supply_rise and iq_supply_fall hold the trimmed current at the far supply.
+With the same decks the change at code 10 fell to 5.7% at ss_cold and 5.2% at ff_cold. The paths that remain are spread: the p-side stack mirror xp7 and xp8 (about 1.9%), M12's own drain (1.2%), the input and the load following half the supply into M32's drain (0.9%), the n-side stack mirror (0.7%) and the tail copies (0.5%). The two stack mirrors came next. xn7 and xn8 are cascoded by xn7c and xn8c from nmirrorcas, a VDD-referred diode fed from EA_N's loads, and xp7 and xp8 by xp7c and xp8c from nbiasmid, the lower diode of nbias, so neither mirror's drains follow the supply. The stage bench prints the change at code 16 from 3.0 to 3.6 V as iq_supply_change_pct, and with both attempts in place it reads 3.16% at tt, 3.68% at ss_cold, 2.82% at ss_hot, 3.41% at ff_cold and 2.57% at ff_hot (`signoff sim`, output stage extracted). That is still above the 1% that the trim budget books for the supply, and it stays in signoff/pending with that figure. The paths left are M12's drain, which sits about 1.2 V below READY, and the input and load that follow half the supply into M32's drain. The rows iq_supply_rise and iq_supply_fall hold the trimmed current at the far supply within 368 to 432 µA at every corner.

@@ -5,3 +5,5 @@ The cal bench runs at every mismatch sample of every corner, and with the output
 The first clean-clone CI run with trapezoidal integration stopped on a too small timestep in three runs: the cal bench at ss_cold, mismatch sample 8, during the supply ramp, and the swing bench at ff_cold and ff_hot. Rerun by hand from the CI run's folder (output stage extracted), the same cal run passed with gear and the looser tolerances in 27 s, and with trapezoidal integration and chgtol alone in 21 s, with the same code and currents (7, 403.56 and 401.46 µA). The decks keep gear, since it never stopped on these circuits. The swing run at ff_cold, rerun the same way, then gave 2.59 Vpp as before the change, and the next clean-clone CI run (commit 493848b, extracted) met every row.
 
 The decks that read settled currents or have limits far from their error (cal, dip, noref, ramp, swing, top) now set reltol 1e-3 with these tolerances. The thd deck sets the looser charge and absolute tolerances alone, and the loop bench sets them for its transient alone, which it also cut from six periods to three, measuring the last two as before.
+
+Later circuits stopped on a too small timestep with these tolerances, at READY's trip during power-up and at the comparator's flip in the swing and top benches (see the note on the whole circuit's timestep failures). The long decks now keep chgtol at its default of 1e-14, and the swing and top decks keep the configuration's reltol of 1e-4, while abstol and vntol stay loose.
