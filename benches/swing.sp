@@ -7,8 +7,8 @@ minab output swing at 1 kHz, amplitude stepped within one run
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 
 * relax the absolute tolerances in this deck alone, whose limit lies far above the error that they add
-* keep reltol at the configuration's 1e-4, since at 1e-3 the run stopped on a too small timestep
-* where SENSE swings through the comparator's trip at a zero crossing of the output
+* keep reltol at the configuration's 1e-4 and the step at 0.5 us, since with either relaxed the run
+* stopped on a too small timestep where SENSE swings through the comparator's trip at a zero crossing
 .options chgtol=1e-14 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
@@ -28,7 +28,7 @@ bsource VSRC 0 v = vdd/2 + (time > start) * sin(6.283185307179586*1k*(time - sta
 
 .control
 save v(out)
-tran 1u 12.05m 0 1u
+tran 1u 12.05m 0 0.5u
 linearize v(out)
 wrdata swing_out.txt v(out)
 .endc

@@ -11,13 +11,14 @@ vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 * 1% more at the source for the 50 ohm ahead of the input resistor
 vsource VSRC 0 sin({vdd/2} 0.808 5k 50u)
 
-* looser charge and absolute tolerances shorten the run
-.options chgtol=1e-13 abstol=1e-10 vntol=1e-5
+* looser absolute tolerances shorten the run
+.options chgtol=1e-14 abstol=1e-10 vntol=1e-5
 
-* keep the step at 1/200 of a period so the integration error stays under the distortion
+* keep the step at 1/800 of a period, since at 1/400 the run at ss_cold stopped on a too small timestep
+* at a zero crossing of the output
 .control
 save v(out)
-tran 0.5u 650u 0 0.5u
+tran 0.25u 650u 0 0.25u
 linearize v(out)
 wrdata thd_out.txt v(out)
 .endc

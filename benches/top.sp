@@ -7,8 +7,8 @@ minab whole circuit, 2 Vpp at 1 kHz after calibration
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 
 * relax the absolute tolerances in this deck alone, whose limit lies far above the error that they add
-* keep reltol at the configuration's 1e-4, since at 1e-3 the run stopped on a too small timestep
-* where SENSE swings through the comparator's trip at a zero crossing of the output
+* keep reltol at the configuration's 1e-4 and the step at 0.5 us, since with either relaxed the run
+* stopped on a too small timestep where SENSE swings through the comparator's trip at a zero crossing
 .options chgtol=1e-14 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
@@ -19,7 +19,7 @@ vsource VSRC 0 sin({vdd/2} 1.01 1k 50u)
 
 .control
 save v(vin) v(out)
-tran 0.2u 2.05m 0 1u
+tran 0.2u 2.05m 0 0.5u
 meas tran vin_pp pp v(vin) from=1.05m to=2.05m
 meas tran out_pp pp v(out) from=1.05m to=2.05m
 set swing = "$&out_pp"

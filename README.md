@@ -40,14 +40,14 @@ CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
 | Block | File | Contents | Current from VDD at the start code (µA) |
 |---|---|---|---|
 | input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 167.0 |
-| output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, stack feeds cascoded from rail-referred diodes, followers cut by READY, Miller capacitors with MOS nulling resistors, READY clamp | 561.1, of which 379.3 in M31 and M32 |
+| output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, stack feeds cascoded from rail-referred diodes, followers cut by READY, Miller capacitors with MOS nulling resistors, READY clamp | 561.0, of which 379.0 in M31 and M32 |
 | bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector with hysteresis on the supply and on IREF | 140.1 |
 | comparator | ip/comparator.spice | continuous time, two stages and an inverter, second stage cut and held while READY is low | 14.7 |
 | level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, a down shifter for CMP and one for READY that stays low without VDD | below 0.001 |
 | feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | none |
 | minab_trim | rtl/minab_trim.sv | synchronisers, 8-cycle wait, four cycles a bit, start code 16 | on VDDD |
 
-The block currents are from the supply bench (`make sim BENCH=supply`), an operating point at tt, 3.3 V and 27 °C with the output stage extracted from its layout, the trim held at the start code and each block on its own branch of VDD, 883.0 µA in all. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
+The block currents are from the supply bench (`make sim BENCH=supply`), an operating point at tt, 3.3 V and 27 °C with the output stage extracted from its layout, the trim held at the start code and each block on its own branch of VDD, 882.8 µA in all. Like the other small-signal benches it takes its operating point from a 20 µs ramp of the supplies held to 60 µs. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
 
 ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim logic through ngspice's d_cosim with Icarus and drives its outputs with sg13g2_stdcell buffers. Neither is listed as a cell, and the benches of the whole circuit include both.
 
