@@ -153,7 +153,7 @@ The plan review also found that the clamp devices add tens of fF and nA to the o
 Third round
 -----------
 
-Cases T2 to T5, T14 to T16, H2 and H3 come from the third round of the MINAB plan review, which ran the signed-off IP outside the conditions of its benches. The other cases of that round (the drawn core's current paths, the checks and documents, power-down) belong to later work. Figures marked extracted come from ``signoff run signoff/minab.toml`` at commit {COMMIT}, with the output stage extracted from its layout and the other blocks from their schematics, and figures of block benches from ``signoff sim`` at each corner. No limit was eased.
+Cases T2 to T5, T14 to T16, H2 and H3 come from the third round of the MINAB plan review, which ran the signed-off IP outside the conditions of its benches. The other cases of that round (the drawn core's current paths, the checks and documents, power-down) belong to later work. Figures marked extracted come from ``signoff run signoff/minab.toml`` at commit 79929ac, with the output stage extracted from its layout and the other blocks from their schematics, and figures of block benches from ``signoff sim`` at each corner. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -166,15 +166,15 @@ Cases T2 to T5, T14 to T16, H2 and H3 come from the third round of the MINAB pla
    * - T2
      - A code trimmed at 3.0 V read 448 uA at 3.6 V (ss_cold, code 10), and one trimmed at 3.6 V read 365 uA at 3.0 V (ff_cold, code 17), since the followers' cascodes had gate and drain on the rails.
      - Split-supply runs found no single dominant path, and xn6c's gate on ncascode weighed as much as M12's drain (see the note on the supply after the trim). The stack-feed copies are cascoded from the rail-referred diodes nbias and pbias, and both 1:2 mirrors from nmirrorcas and nbiasmid, none of them taken from nstack or pstack.
-     - iq_supply_rise {RISE} and iq_supply_fall {FALL} over the five corners, extracted. The stage bench's change at code 16 from 3.0 to 3.6 V is 2.57 to 3.68%, above the budget's 1% and listed in signoff/pending.
+     - iq_supply_rise 410.0 to 421.2 uA and iq_supply_fall 385.9 to 396.3 uA over the five corners, extracted. The stage bench's change at code 16 from 3.0 to 3.6 V is 2.57 to 3.68%, above the budget's 1% and listed in signoff/pending.
    * - T3
      - With IREF absent the comparator's hold fought its second stage as SENSE floated high, 255 uA after 10 ms at ff_hot, while the noref bench read the supply at 40 to 50 us.
      - XMRUN, gate READY, sits in series with the second stage on its drain side (see the note on the whole circuit's timestep failures for the side), and the noref bench runs 10 ms and reads the last millisecond.
-     - ready_clamp_supply {CLAMP} mA and ready_clamp_done 0 at every corner, extracted. The comparator bench's held copy with its bias present and SENSE at VDD - 0.3 V draws 10.0 uA at tt, the bias diode alone (schematic).
+     - ready_clamp_supply 0.0027 to 0.0041 mA and ready_clamp_done 0 at every corner, extracted. The comparator bench's held copy with its bias present and SENSE at VDD - 0.3 V draws 10.0 uA at tt, the bias diode alone (schematic).
    * - T4
      - With the bias partly present and READY low the weak clamps lost to the followers, 87 uA through each output device at VDD 2.45 V (ff_hot) and 192 uA through M32 with 4 uA of IREF.
      - xn12c's gate is READY and xp12c's READYB, so READY cuts the followers' supply and the clamps hold only leakage. READY's detector has hysteresis on the supply and on IREF, since it chattered at its threshold in a slow ramp (see the note on READY chatter).
-     - ready_partial_bias, the larger of M31's and M32's currents while READY is low through a 1 ms VDD ramp and a 100 us IREF ramp, {PARTIAL} uA against 10 over the five corners, extracted.
+     - ready_partial_bias, the larger of M31's and M32's currents while READY is low through a 1 ms VDD ramp and a 100 us IREF ramp, 2.8 to 5.9 uA against 10 over the five corners, extracted.
    * - T5
      - The README stated section II's 1/2 (W/L)32/(W/L)3 I0, 852 uA for these devices, while the stage sets 20 (2 I6 - I9), 384 uA at code 16.
      - The README, the datasheet and the model state I32 = (W/L)32/(W/L)11 (2 I6 - I9) and derive it from section II's equation 1 with M11 in place of M13.
@@ -182,22 +182,22 @@ Cases T2 to T5, T14 to T16, H2 and H3 come from the third round of the MINAB pla
    * - T14
      - Supply rejection was measured from VDD alone. From VSS it read 57 to 63 dB at 1 kHz.
      - The psrr_vss bench moves VSS and VSSO together against the board's ground, with REF, the source and the load on the board. Raising it belongs to the redrawn input stage.
-     - stretch row psrr_vss, {PSRRVSS} dB against 70 over the five corners, extracted, listed in signoff/pending.
+     - stretch row psrr_vss, 57.0 to 62.7 dB against 70 over the five corners, extracted, listed in signoff/pending.
    * - T15
      - Comments claimed that M12 gets M10's drain voltage, 58 deg or more at every corner, a 5.75 um fixed switch and 0.26% for XMREF.
-     - The comments state that M12's drain sits about 1.2 V below READY and adds about 1.2% over the supply, the stage margin's worst figure of {PM} deg at {PMCORNER}, the fixed switch at 4 um and about 0.39% for XMREF.
+     - The comments state that M12's drain sits about 1.2 V below READY and adds about 1.2% over the supply, the stage margin's worst figure of 50.8 deg at ff_cold, the fixed switch at 4 um and about 0.39% for XMREF.
      - ip/output_stage.spice and ip/bias.spice, read against the stage and bias benches.
    * - T16
      - A 1 ms ramp of VDD to 3.0 V at ff_hot drove 533 uA through M32 at 1.8 V with READY low, and READY on VDDD read high at VDD 0.3 to 0.6 V.
      - The followers are cut as in T4. READY's down shifter has a second complement on VDDD that holds its output low until the VDD-side input rises.
-     - ready_partial_bias as in T4, and ready_below_threshold, READY high below 2.4 V in {EARLY} of the five corners' runs, extracted.
+     - ready_partial_bias as in T4, and ready_below_threshold, READY high below 2.4 V in none of the five corners' runs, extracted.
    * - H2
      - A replica bias of the followers' cascodes needs a gate above VDD, and one taken from nstack brings back the zero-current state. xn8's drain moved by 0.6 V with the supply.
      - No bias comes from nstack or pstack. The path was looked for first by split supply, and xn8 and xn7 are cascoded from nmirrorcas.
-     - The planted fault cascode_gate_on_stack takes the stack-feed cascode gates from the stack and is caught by {FAULTROW}. The supply rows as in T2.
+     - The planted fault cascode_gate_on_stack takes the stack-feed cascode gates from the stack and is caught by iq_calibrated_ready_dip (no current at ss_cold). The supply rows as in T2.
    * - H3
      - The trim budget had no term for the supply or for the wiring, and with 2% and 1% it reached 10.4% at 3 sigma.
      - The budget books 1.0% for the supply and 0.5% for the wiring.
-     - The supply term reads 2.57 to 3.68% in the stage bench, over its share and listed in signoff/pending, while iq_calibrated_mismatch reads {MISMATCH} uA over the five corners, extracted. The wiring term comes with the drawn core's current paths, later work.
+     - The supply term reads 2.57 to 3.68% in the stage bench, over its share and listed in signoff/pending, while iq_calibrated_mismatch reads 388.4 to 412.7 uA over the five corners, extracted. The wiring term comes with the drawn core's current paths, later work.
 
 The same work met further design failures, each in a note: the comparator's hold against its second stage, the followers while READY is low, READY chattering and READY without VDD, the supply after the trim and the supply moving after it, the timestep failures of the whole circuit's transients and the offset bench's operating point.

@@ -111,7 +111,7 @@ xbp4 pload2 nload2 VSS VSS sg13_hv_nmos w=1u l=3u
 
 * compensation, Miller from OUT to each gate with a triode nulling resistor
 * the follower drives M32's 2.6 pF of gate, so ea_n takes 19 pF and ea_p 9.6 pF,
-* which keeps the stage loops near 8 to 14 MHz with 58 deg or more at every corner
+* which keeps the stage loops near 8 to 14 MHz with 50.8 deg at worst, at ff_cold with the core extracted
 * the triode resistors are about 2.1 and 4.3 kohm at typical, far above 1/gm of M32 (230 ohm),
 * so the zeros lie in the left half plane and add phase by the stage crossover
 * each plate stays below the kit's largest MIM device, so ea_n's 19 pF is three plates

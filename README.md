@@ -93,7 +93,7 @@ I_Q = I_16·(K_16/K)^n·exp(b·ln²(K_16/K)), with K = (23 + code)/38.75.
 
 Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (from its gain at 100 kHz and C_D), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The model never takes the loop figure that it is compared on.
 
-`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs the model's THD at 5 kHz and 3.0 V stays at its numerical floor until the rails clip, and the largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold, 2.2 at ss_hot and 2.3 at ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 243 and 614 µA into 368 to 432 µA at every corner, and ends on 396.1 to 407.5 µA wherever it stops on codes 1 to 30.
+`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs the model's THD at 5 kHz and 3.0 V stays at its numerical floor until the rails clip, and the largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold, 2.2 at ss_hot and 2.3 at ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 243 and 614 µA into 368 to 432 µA at every corner, and ends on 396.1 to 407.5 µA wherever it stops on codes 1 to 30. Both records and doc/iq_code.png were made before the stack-feed cascodes, the followers' cut and the comparator's cut, and have not been made again since, so the code sweep that they show is the earlier circuit's.
 
 ## Logic
 
@@ -109,34 +109,39 @@ The flow stops before its lvs target, which fails as installed, and says so. `ma
 
 ## Results
 
-Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml), at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 79929ac, at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Closed-loop gain error, 2 Vpp at 1 kHz after calibration (%) | ≤ 1 | 0.0012 | 0.0012 | 0.0018 | 0.0010 | 0.0014 |
-| Phase margin of the application loop (°) | ≥ 50 | 75.4 | 78.9 | 76.8 | 74.7 | 73.6 |
-| Open-loop DC gain (dB) | ≥ 70 | 105.7 | 106.4 | 103.4 | 107.1 | 104.3 |
-| Quiescent current after calibration, worse device (µA) | 368 to 432 | 404.0 | 401.4 | 406.4 | 407.8 | 404.3 |
-| Same, 10 mismatch samples, least to greatest (µA) | 368 to 432 | 391.2 to 416.7 | 397.9 to 425.0 | 394.2 to 422.6 | 392.8 to 419.2 | 393.2 to 418.7 |
+| Phase margin of the application loop (°) | ≥ 50 | 77.4 | 79.3 | 77.1 | 71.5 | 71.7 |
+| Open-loop DC gain (dB) | ≥ 70 | 105.7 | 106.4 | 103.5 | 107.1 | 104.3 |
+| Quiescent current after calibration, worse device (µA) | 368 to 432 | 409.1 | 405.9 | 400.3 | 410.7 | 399.5 |
+| Same, 10 mismatch samples, least to greatest (µA) | 368 to 432 | 388.4 to 412.5 | 392.7 to 411.9 | 390.6 to 410.9 | 389.2 to 411.5 | 390.9 to 412.7 |
 | Calibration time from EN (µs) | ≤ 40 | 31.0 | 31.0 | 31.0 | 30.0 | 30.0 |
-| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -92.4 | -90.9 | -90.4 | -94.1 | -94.4 |
+| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -94.6 | -93.6 | -95.2 | -96.2 | -96.1 |
 | Swing at -40 dBc, 1 kHz, VDD 3.0 V (Vpp) | ≥ 2.0 | 2.49 | 2.59 | 2.20 | 2.59 | 2.29 |
 | Output noise at 10 kHz (nV/√Hz) | ≤ 60 | 36.4 | 31.0 | 46.9 | 29.2 | 44.5 |
-| Supply current after calibration (mA) | ≤ 1.6 | 0.899 | | | | |
-| Phase margin of the output-stage loops, worst of idle and ±3.3 mA (°) | ≥ 45 | 62.5 | 58.2 | 68.5 | 52.6 | 64.3 |
-| VDD current with IREF missing (mA) | ≤ 0.1 | 0.013 | 0.004 | 0.005 | 0.023 | 0.005 |
-| Unity-gain frequency of the model against the transistors (%) | ≤ 15 | 2.36 | 0.43 | 0.94 | 3.76 | 3.35 |
-| Quiescent current at the start code, before the search (µA) | printed | 383.9 | 343.7 | 356.1 | 417.5 | 414.4 |
-| Pre-trim spread over 10 mismatch samples (sigma over mean, %) | printed | 5.8 | 6.7 | 4.7 | 6.6 | 4.6 |
-| PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 104.9 | 106.1 | 102.6 | 104.0 | 99.5 |
+| Supply current after calibration (mA) | ≤ 1.6 | 0.909 | | | | |
+| Phase margin of the output-stage loops, worst of idle and ±3.3 mA (°) | ≥ 45 | 59.8 | 53.0 | 63.1 | 50.8 | 63.3 |
+| VDD current with IREF missing, over the last of 10 ms (mA) | ≤ 0.1 | 0.0033 | 0.0028 | 0.0027 | 0.0041 | 0.0040 |
+| Unity-gain frequency of the model against the transistors (%) | ≤ 15 | 0.44 | 0.86 | 1.14 | 5.10 | 4.38 |
+| Quiescent current trimmed at VDD 3.0 V and read at 3.6 V (µA) | 368 to 432 | 415.4 | 421.2 | 411.6 | 420.9 | 410.0 |
+| Quiescent current trimmed at VDD 3.6 V and read at 3.0 V (µA) | 368 to 432 | 392.0 | 385.9 | 389.8 | 396.3 | 389.1 |
+| Larger of M31's and M32's currents while READY is low, slow VDD and IREF ramps (µA) | ≤ 10 | 3.9 | 5.2 | 3.4 | 5.9 | 2.8 |
+| Runs with READY high on VDDD while VDD is below 2.4 V | 0 | 0 | 0 | 0 | 0 | 0 |
+| Quiescent current at the start code, before the search (µA) | printed | 379.1 | 367.3 | 370.4 | 391.1 | 389.7 |
+| Pre-trim spread over 10 mismatch samples (sigma over mean, %) | printed | 5.3 | 5.9 | 4.3 | 6.0 | 4.5 |
+| PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 104.7 | 106.4 | 103.4 | 104.1 | 99.8 |
+| PSRR from VSS at 1 kHz (dB) | ≥ 70, stretch | 60.0 | 60.5 | 57.0 | 62.7 | 59.2 |
 
-The mismatch samples trim to codes 10 to 17 at tt, 6 to 13 at ss_cold, 8 to 14 at ss_hot, 12 to 22 at ff_cold and 14 to 20 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 401.4 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 401.4 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.3 µs after READY returns. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the same output-stage margin at its corners tt, ss_cold and ff_hot (58.2° at worst).
+Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 12 to 18 at tt, 10 to 17 at ss_cold, 12 to 16 at ss_hot, 13 to 20 at ff_cold and 13 to 18 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.3 µs after READY returns. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
 
-The transistors' loop crosses unity gain at 0.63 MHz (ss_hot) to 1.30 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 143 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners.
+The transistors' loop crosses unity gain at 0.63 MHz (ss_hot) to 1.31 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 143 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners. The small-signal benches (ac, noise, psrr and psrr_vss) take their operating point from a supply ramp, which the sign-off notes as a transient fallback.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best. The one row left there, power_down, is the project's own and names the power-down pin of the specification's later work.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best. The rows left there are the project's own. power_down names the power-down pin of the specification's later work, psrr_vss the stretch row on VSS rejection, which the sign-off prints as missed, iq_supply_change the trim budget's term for the supply, which the stage bench reads above its 1%, and minab:faults:miller_plates_left_out the planted fault on C_D, whose phase-margin runs fail at two corners but give no value at a third. That last row is under a key of the sign-off, so minab ends SIGNOFF OPEN and is not signed off.
 
 | Command | What it does |
 |---|---|
@@ -150,7 +155,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 493848b) took 16.7 minutes, inside the specification's aim of 30, and ended SIGNOFF PASS for both configurations. Of that, the specification's rows took 721 s, the five planted faults 223 s and the drawn core's rows 52 s. The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 79929ac) took {CI_MIN} minutes and ended {VERDICT} for both configurations. Of that, the specification's rows took {SPEC_S} s, the five planted faults {FAULT_S} s and the drawn core's rows {CORE_S} s. The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 

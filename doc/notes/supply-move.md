@@ -13,3 +13,5 @@ The search trims the quiescent current at whatever supply the chip has when EN r
 Every figure is from `signoff sim signoff/minab.toml supply_rise` or `supply_fall` at the corner named, with the output stage extracted and the other blocks from their schematics. The current settles within 2 µs of the end of the move at every corner and does not drift over the next 18 µs, so the figures are the circuit's steady state at the second supply and not a transient of the move. The search takes 29.0 µs from EN in every run.
 
 The current rises with VDD at every corner, which points at a drain voltage inside the output stage that follows the supply. MINAB architecture, section Rows where a chip sees them, names two candidate paths, the followers' cascodes with gate and drain on the rails and the drain of the stack-feed mirror, and asks for the dominant one to be found first and then shielded without taking any bias from the stack nodes. These runs did not separate the two. The fix belongs in the output stage, and the two rows hold it at every corner.
+
+With the stack-feed copies and both stack mirrors cascoded (see the note on the supply after the trim), the clean-clone CI run of commit 79929ac reads the rise row at 410.0 to 421.2 µA and the fall row at 385.9 to 396.3 µA over the five corners, both within 368 to 432 µA, with the output stage extracted.

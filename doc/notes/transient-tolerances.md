@@ -6,4 +6,4 @@ The first clean-clone CI run with trapezoidal integration stopped on a too small
 
 The decks that read settled currents or have limits far from their error (cal, dip, noref, ramp, swing, top) now set reltol 1e-3 with these tolerances. The thd deck sets the looser charge and absolute tolerances alone, and the loop bench sets them for its transient alone, which it also cut from six periods to three, measuring the last two as before.
 
-Later circuits stopped on a too small timestep with these tolerances, at READY's trip during power-up and at the comparator's flip in the swing and top benches (see the note on the whole circuit's timestep failures). The long decks now keep chgtol at its default of 1e-14, and the swing and top decks keep the configuration's reltol of 1e-4, while abstol and vntol stay loose.
+Later circuits stopped on a too small timestep with these tolerances, at READY's trip during power-up and at the comparator's flip in the swing and top benches (see the note on the whole circuit's timestep failures). The long decks now keep chgtol at its default of 1e-14, the swing and top decks keep the configuration's reltol of 1e-4 with a largest step of 0.5 µs, and the thd deck a step of 0.25 µs, while abstol and vntol stay loose.
