@@ -89,11 +89,13 @@ Every ratio is a count of fingers of one width. `signoff run signoff/output_stag
 
 model/minab_model.sv is a real-number SystemVerilog model of the closed loop, with every voltage taken about mid supply. The input stage steers gm·(REF − SUM), limited to its tail current, into C_D, which leaks through gm/A0 to give its DC gain, and its output follows through the second pole. The output stage is a gain with one pole and the rail levels that clip it. The feedback resistors form SUM, and the quiescent current follows the trim code as
 
-I_Q = I_16·(K_16/K)^n·exp(b·ln²(K_16/K)), with K = (23 + code)/38.75.
+I_Q = I_16·(K_16/K)^n·exp(b·ln²(K_16/K)), with K = (23 + code)/38.75,
+
+a fit about code 16 of the stage's law I32 = (W/L)32/(W/L)11·(2·I6 − I9), which holds at code 13, scaled by the (1 − √K) term of the reference's equation 4.
 
 Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (from its gain at 100 kHz and C_D), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The model never takes the loop figure that it is compared on.
 
-`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs the model's THD at 5 kHz and 3.0 V stays at its numerical floor until the rails clip, and the largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold, 2.2 at ss_hot and 2.3 at ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 243 and 614 µA into 368 to 432 µA at every corner, and ends on 396.1 to 407.5 µA wherever it stops on codes 1 to 30. Both records and doc/iq_code.png were made before the stack-feed cascodes, the followers' cut and the comparator's cut, and have not been made again since, so the code sweep that they show is the earlier circuit's.
+`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs the model's THD at 5 kHz and 3.0 V stays at its numerical floor until the rails clip, and the largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold, 2.2 at ss_hot and 2.3 at ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 243 and 614 µA into 368 to 432 µA at every corner, and ends on 396.1 to 407.5 µA wherever it stops on codes 1 to 30. Both records, doc/iq_code.png, doc/thd.png and the loop gain of doc/loop.png (`make plots`) were made before the stack-feed cascodes, the followers' cut and the comparator's cut, and have not been made again since, so the curves that they show are the earlier circuit's.
 
 ## Logic
 
@@ -155,7 +157,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 79929ac) took {CI_MIN} minutes and ended {VERDICT} for both configurations. Of that, the specification's rows took {SPEC_S} s, the five planted faults {FAULT_S} s and the drawn core's rows {CORE_S} s. The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 79929ac) took 43.5 minutes, over the specification's aim of 30, and ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for minab, whose C_D fault was not counted as caught. Of that, the specification's rows took 2052 s, the five planted faults 481 s and the drawn core's rows 69 s. The run of commit 74bfe20, with that fault listed in signoff/pending, took 41.2 minutes (1853 s of rows, 487 s of faults, 118 s of the drawn core's rows), gave the same figures and ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for minab with exit 0. The swing bench alone takes 9 to 11 minutes a corner, and both the time and the fault are listed in signoff/pending. The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 

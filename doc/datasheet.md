@@ -100,7 +100,7 @@ At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the 
 
 ## Curves
 
-The loop gain is from the ac bench at each corner with the output stage extracted (`make plots`). THD against amplitude is from the model at VDD 3.0 V (`make model-thd`), and I_Q against code shows the code sweep of the extracted output stage with the model's fitted law (`make model-trim`). The layout picture is from `make picture`.
+The loop gain is from the ac bench at each corner with the output stage extracted (`make plots`). THD against amplitude is from the model at VDD 3.0 V (`make model-thd`), and I_Q against code shows the code sweep of the extracted output stage with the model's fitted law (`make model-trim`). The layout picture is from `make picture` on the present drawing. The other three curves were made before the stack-feed cascodes, the followers' cut and the comparator's cut and not made again since, so they show the earlier circuit.
 
 ![Loop gain and phase](loop.png)
 
