@@ -23,8 +23,8 @@ XMSECOND RUN FIRST VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 
 * second stage cut while READY is low
 * the hold then meets no opposing device, however high SENSE floats without IREF
-* cut on the drain side, where RUN rests at VSS under XMSECOND
-* a source-side cut left RUN to float up through it, and cold corners stopped on timestep at power-up
+* cut on the drain side, since with the cut in the source the whole-circuit transients stopped on
+* timestep more often, at power-up at ff_cold among them
 * 4 um at 0.45 um drops 1.4 mV at 4 uA, which the second stage's gain makes small
 XMRUN SECOND READY RUN VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
