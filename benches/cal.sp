@@ -17,26 +17,36 @@ vsource VSRC 0 {vdd/2}
 
 .control
 save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vground_out) i(vload) i(vsource) i(vsupply) i(vlogic)
-tran 0.1u 57u 0 0.2u
+save v(xdut.xanalog.sense) v(xdut.xanalog.sensedevice) @n.xdut.xanalog.xcomparator.xmsense.nsg13_hv_nmos[ids]
+
+* end 7 us after the latest DONE, which comes 31 us after EN, and read the settled currents from 37 us
+tran 0.1u 41u 0 0.2u
 
 * search time and code
 meas tran en_up when v(en)=0.6 rise=1
 meas tran done_up when v(done)=0.6 rise=1
 let time_us = (done_up - en_up)*1e6
 echo "time_us = $&time_us"
-meas tran bit4 find v(code4) at=52u
-meas tran bit3 find v(code3) at=52u
-meas tran bit2 find v(code2) at=52u
-meas tran bit1 find v(code1) at=52u
-meas tran bit0 find v(code0) at=52u
+meas tran bit4 find v(code4) at=37u
+meas tran bit3 find v(code3) at=37u
+meas tran bit2 find v(code2) at=37u
+meas tran bit1 find v(code1) at=37u
+meas tran bit0 find v(code0) at=37u
 let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 echo "code = $&code"
 
 * idle supply current after the search
-meas tran idd_vdd avg i(vsupply) from=49u to=57u
-meas tran idd_vddd avg i(vlogic) from=49u to=57u
+meas tran idd_vdd avg i(vsupply) from=37u to=41u
+meas tran idd_vddd avg i(vlogic) from=37u to=41u
 let idd_ma = -(idd_vdd + idd_vddd)*1e3
 echo "idd_ma = $&idd_ma"
+
+* sense path at rest after DONE
+meas tran sense_rest_v avg v(xdut.xanalog.sense) from=37u to=41u
+echo "sense_rest_v = $&sense_rest_v"
+meas tran sense_device_ua avg @n.xdut.xanalog.xcomparator.xmsense.nsg13_hv_nmos[ids] from=37u to=41u
+let sense_rest_ua = sense_device_ua*1e6
+echo "sense_rest_ua = $&sense_rest_ua"
 
 * output device currents for the quiescent measurement
 let current_n = i(vground_out)

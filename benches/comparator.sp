@@ -6,8 +6,9 @@ vsupply vdd 0 {vdd}
 * sense node, 20 uA against 20 uA and the imbalance, each side about 1 Mohm
 isource vdd sense 20u
 rsource vdd sense 1meg
-isink sense 0 20u
-rsink sense 0 1meg
+* the sink stands for M32S, behind the sense switch
+isink device 0 20u
+rsink device 0 1meg
 cwire sense 0 0.5p
 
 * imbalance steps from -0.1 uA to +0.1 uA at 10 us and back at 30 us, 10 ns edges
@@ -21,7 +22,7 @@ rref refsource ref 100
 ibias bias 0 10u
 
 vmeter vdd vddcomparator 0
-xdut vddcomparator 0 sense ref out bias vddcomparator comparator
+xdut vddcomparator 0 sense ref out bias vddcomparator vddcomparator device comparator
 
 * down level shifter input
 cload out 0 20f
@@ -31,8 +32,18 @@ vsensehigh sensehighsource 0 {vdd - 0.3}
 rsensehigh sensehighsource sensehigh 100
 ibiasheld biasheld 0 10u
 vmeterheld vdd vddheld 0
-xheld vddheld 0 sensehigh ref outheld biasheld 0 comparator
+xheld vddheld 0 sensehigh ref outheld biasheld 0 vddheld sensehigh comparator
 cloadheld outheld 0 20f
+
+* at rest, SENSEON low once the trim is frozen, the sense node pulled up by the comparison copy
+* and M32S's drain at VSS, the bias sink a kit nmos mirror so that the cut meets a real compliance
+vmeterrest vdd vddrest 0
+rsenserest vdd senserest 100k
+irestreference 0 restdiode 10u
+xrestdiode restdiode restdiode 0 0 sg13_hv_nmos w=20u l=4u ng=4
+xrestsink biasrest restdiode 0 0 sg13_hv_nmos w=20u l=4u ng=4
+xrest vddrest 0 senserest ref outrest biasrest vddrest 0 0 comparator
+cloadrest outrest 0 20f
 
 .control
 tran 5n 50u
@@ -51,5 +62,18 @@ echo "idd_ua = $&idd_ua"
 meas tran idd_held avg i(vmeterheld) from=25u to=29u
 let idd_held_ua = idd_held * 1e6
 echo "idd_held_ua = $&idd_held_ua"
+
+* sense switch drop at the trip, the sink's 20 uA through it
+let drop = v(sense) - v(device)
+meas tran drop_avg avg drop from=25u to=29u
+let switch_drop_mv = drop_avg * 1e3
+echo "switch_drop_mv = $&switch_drop_mv"
+
+* at rest, the comparator alone and the output held low
+meas tran idd_rest avg i(vmeterrest) from=25u to=29u
+let idd_rest_ua = idd_rest * 1e6
+echo "idd_rest_ua = $&idd_rest_ua"
+meas tran out_rest_v max v(outrest) from=25u to=29u
+echo "out_rest_v = $&out_rest_v"
 .endc
 .end

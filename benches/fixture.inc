@@ -27,3 +27,6 @@ vcode3 D3 0 0
 vcode2 D2 0 0
 vcode1 D1 0 0
 vcode0 D0 0 0
+
+* trim frozen, so the sense path rests
+vdone DONE 0 {vddd}

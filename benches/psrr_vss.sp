@@ -33,7 +33,10 @@ vcode2 D2 CHIPGROUND 0
 vcode1 D1 CHIPGROUND 0
 vcode0 D0 CHIPGROUND 0
 
-xdut VDD CHIPGROUND CHIPGROUND VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 CMP READY minab_analog
+* trim frozen, so the sense path rests
+vdone DONE VDDD 0
+
+xdut VDD CHIPGROUND CHIPGROUND VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY minab_analog
 
 * logic input loads on the IP's ground
 ccompare CMP CHIPGROUND 5f

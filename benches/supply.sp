@@ -11,10 +11,10 @@ vcomparator VDD VDDCOMPARATOR 0
 vshift VDD VDDSHIFT 0
 xfeedback VIN SUM OUT 0 feedback
 xinput VDDINPUT 0 REF SUM VA TAILIN BIASIN input_stage
-xoutput VDDOUTPUT 0 VSSO VA OUT OUT SENSE TAILN TAILP TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 READYA output_stage
+xoutput VDDOUTPUT 0 VSSO VA OUT OUT SENSEDEVICE TAILN TAILP TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 READYA output_stage
 xbias VDDBIAS 0 IREF READYA TAILIN TAILN TAILP BIASIN BIASCMP SENSE bias
-xcomparator VDDCOMPARATOR 0 SENSE REF CMPA BIASCMP READYA comparator
-xshift VDDSHIFT 0 VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPA CMP READYA READY level_shift
+xcomparator VDDCOMPARATOR 0 SENSE REF CMPA BIASCMP READYA SENSEON SENSEDEVICE comparator
+xshift VDDSHIFT 0 VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPA CMP READYA READY DONE SENSEON level_shift
 
 .control
 

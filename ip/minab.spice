@@ -1,6 +1,6 @@
 .subckt minab VDD VSS VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0
 
-xanalog VDD VSS VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 CMP READY minab_analog
+xanalog VDD VSS VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONEDRIVE CMP READY minab_analog
 
 * trim logic
 * list d_cosim's vectors most significant bit first, which is how it maps them onto in[3:0] and out[5:0]
@@ -24,6 +24,7 @@ xpin1 CODE1 D1 VDDD VSS sg13g2_buf_1
 xpin2 CODE2 D2 VDDD VSS sg13g2_buf_1
 xpin3 CODE3 D3 VDDD VSS sg13g2_buf_1
 xpin4 CODE4 D4 VDDD VSS sg13g2_buf_1
-xpindone DONE QDONE VDDD VSS sg13g2_buf_1
+xdrivedone DONEDRIVE QDONE VDDD VSS sg13g2_buf_2
+xpindone DONE DONEDRIVE VDDD VSS sg13g2_buf_1
 
 .ends minab
