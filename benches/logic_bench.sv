@@ -148,6 +148,26 @@ module logic_bench;
         #(100 * PERIOD);
         check(code === held && done === 1'b1, "the code moved after DONE with the clock running");
 
+        // a READY dip after DONE leaves the code and DONE alone
+        held = code;
+        scale = scale_for(12);
+        ready = 1'b0;
+        #(5 * PERIOD);
+        check(code === held && done === 1'b1, "READY low after DONE moved the code or dropped DONE");
+        ready = 1'b1;
+        #(40 * PERIOD);
+        check(code === held && done === 1'b1, "a READY dip after DONE moved the code or dropped DONE");
+
+        // EN low and high again after DONE drops DONE at once and searches again
+        en = 1'b0;
+        #100;
+        check(code === START_CODE && done === 1'b0, "EN low after DONE did not drop DONE at once");
+        en = 1'b1;
+        wait_done(2 * SEARCH_LIMIT, taken);
+        check(code === 5'd12, $sformatf("a second search after DONE ended on code %0d, wanted 12", code));
+        check(taken >= 28 * PERIOD && taken <= SEARCH_LIMIT,
+              $sformatf("a second search after DONE took %0.1f us", taken / 1000));
+
         // EN low after DONE resets at once, without a clock
         clock_on = 1'b0;
         en = 1'b0;
