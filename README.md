@@ -28,11 +28,11 @@ The measured current lies 8 to 15% above the law, which is well inside the trim 
 VIN -/\/\/-+-> [input_stage] -VA-> [output_stage] --+-- OUT -> 300 Ω ∥ 150 pF
     Rin 5k |   2-stage Miller   |  EA_N -> M32 (VSSO)|
 REF -------+-> (+)              |  EA_P -> M31       |
-                                |  M32S 1:20 -> SENSE+-----+
-IREF -> [bias] -> tails, 19.8 µA comparison copy -> SENSE  |
-                  [comparator] SENSE against REF -> [level_shift] -> CMP
+                                |  M32S 1:20 -> SENSEDEVICE+-----+
+IREF -> [bias] -> tails, 19.8 µA comparison copy -> SENSE       |
+      [comparator] sense switch, SENSE against REF -> [level_shift] -> CMP
 CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
-                                 DONE
+                                 DONE -> [level_shift] -> SENSEON
 ```
 
 ## Blocks
@@ -42,8 +42,8 @@ CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
 | input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 167.0 |
 | output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, stack feeds cascoded from rail-referred diodes, followers cut by READY, Miller capacitors with MOS nulling resistors, READY clamp | 561.0, of which 379.0 in M31 and M32 |
 | bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector with hysteresis on the supply and on IREF | 140.1 |
-| comparator | ip/comparator.spice | continuous time, two stages and an inverter, second stage cut and held while READY is low | 14.7 |
-| level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, a down shifter for CMP and one for READY that stays low without VDD | below 0.001 |
+| comparator | ip/comparator.spice | sense switch in M32S's drain, continuous time, two stages and an inverter, second stage cut and held while READY is low, bias branch, tail and second stage cut while SENSEON is low | 14.7 |
+| level_shift | ip/level_shift.spice | six up shifters with true and complement outputs (the code bits, and DONE for SENSEON), a down shifter for CMP and one for READY that stays low without VDD | below 0.001 |
 | feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | none |
 | minab_trim | rtl/minab_trim.sv | synchronisers, 8-cycle wait, four cycles a bit, start code 16 | on VDDD |
 
@@ -65,10 +65,12 @@ ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim 
 | IREF | input | analog | 20 µA drawn out of the pin, held near VDD − 1 V by a PMOS diode |
 | CLK | input | VDDD | 1 MHz, may stop once DONE is high, since the code is held without it |
 | EN | input | VDDD | asynchronous, raised only once VDD has reached 3.0 V; low resets the trim to code 16 |
-| DONE | output | VDDD | high once the trim code is frozen |
+| DONE | output | VDDD | high once the trim code is frozen, which also rests the sense path |
 | CODE[4:0] | output | VDDD | trim code, for test |
 
 READY rises once the IREF copy is present and VDD is above a threshold of 2.48 V (ff_hot) to 2.83 V (ss_cold), 2.66 V at tt, and its detector has hysteresis. It falls again 0.27 to 0.34 V lower, at 2.21 to 2.50 V, or at about half the IREF at which it rose (bias bench, `signoff sim` at each corner, schematic). While READY is low the followers' cascodes cut both followers from their supply, weak clamps hold both output devices off, and the comparator's second stage is cut from VSS and held at VDD. With IREF missing or only partly present, or VDD below the threshold, neither output device then carries more than 10 µA and DONE stays low. The READY that reaches the logic is low whenever VDD is below the threshold and VDDD is present. Rising EN starts the search once READY has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
+
+Once DONE is high nothing reads CMP until EN starts a new search, so the sense path rests. SENSEON, the complement of DONE up-shifted to VDD beside the code bits, opens an NMOS switch in series with M32S's drain and cuts the comparator's bias branch, tail and second stage, whose output is then held low as READY low holds it. M32S's drain falls to VSS and carries nothing, and SENSE rises to VDD through the comparison copy, whose current falls to leakage. While the path runs, the switch drops at most 9 mV at 20 µA with SENSE at REF (comparator bench, `signoff sim` at each corner, schematic). Without the rest, M32 passes its idle current near every zero crossing of the load current, so SENSE swung from rail to rail and the comparator flipped at the signal's harmonics, which is where the long transients stopped on a too small timestep. Every reading of M32 is VSSO's current with nothing taken off, since M32S returns to VSS. EN low drops DONE at once and the path runs again, and the 8-cycle wait covers SENSE's settling before the first decision of the new search.
 
 ## Layout
 
@@ -99,11 +101,11 @@ Each state advances by the exact solution of its first-order equation over one s
 
 ## Logic
 
-rtl/minab_trim.sv holds two-register synchronisers for EN, READY and CMP, an 8-cycle wait and a successive-approximation search of four clock cycles a bit, from code 16. EN low resets it at once, and READY low during the search restarts it from code 16.
+rtl/minab_trim.sv holds two-register synchronisers for EN, READY and CMP, an 8-cycle wait and a successive-approximation search of four clock cycles a bit, from code 16. EN low resets it at once, and READY low during the search restarts it from code 16. Only EN low drops DONE, so a READY dip after DONE leaves the code, DONE and the resting sense path alone.
 
 | Check | File | What it does |
 |---|---|---|
-| logic bench | benches/logic_bench.sv | around the model's current law at typical, a start current for each of the 32 codes, an EN glitch during the search, a short EN pulse while idle, a 0.3 µs READY dip, READY late, the clock stopped after DONE, and EN low without a clock, printing its failures |
+| logic bench | benches/logic_bench.sv | around the model's current law at typical, a start current for each of the 32 codes, an EN glitch during the search, a short EN pulse while idle, a 0.3 µs READY dip, READY late, the clock stopped after DONE, a READY dip after DONE, EN low and high again after DONE, and EN low without a clock, printing its failures |
 | reset test | benches/reset_test.sv | Icarus from unknown registers, counts unknown or floating outputs after EN low, with the clock running, with READY low and with READY floating |
 | flow | flow/run.sh | the stock OpenROAD flow on sg13g2_stdcell at a 1 µs clock with a 5% derate, repaired at its slow and fast corners, then route violations and the worst setup and hold slack of both corners from the routed parasitics |
 
