@@ -9,10 +9,6 @@ iprobe 0 OUT dc 0 ac 0
 
 .control
 
-* take the operating point from a 20 us ramp of the sources held to 60 us, since gmin and source
-* stepping fail on the whole circuit and the plain transient fallback stopped at tt
-optran 0 0 0 100n 60u 20u
-
 save v(out) v(xdut.sum) v(ref)
 ac dec 20 1 100meg
 let gain = -v(out)/(v(xdut.sum) - v(ref))

@@ -6,17 +6,8 @@ minab input offset with the input at the reference
 
 * the noise gain is 2, so the output sits 2 Vos from the reference
 .control
-save v(out) v(ref)
-
-* power up from a dead circuit, as the operating point of the whole circuit fails at some mismatch samples
-let supply = @vsupply[dc]
-alter @vsupply[pwl] = [ 0 0 2u $&supply ]
-
-* settled offset
-tran 0.1u 30u 0 0.2u
-meas tran out_v avg v(out) from=25u to=30u
-meas tran ref_v avg v(ref) from=25u to=30u
-let vos_mv = (out_v - ref_v)/2*1e3
+op
+let vos_mv = (v(out) - v(ref))/2*1e3
 echo "vos_mv = $&vos_mv"
 .endc
 .end

@@ -6,10 +6,6 @@ minab rejection of the analog supply at 1 kHz
 
 .control
 
-* take the operating point from a 20 us ramp of the sources held to 60 us, since gmin and source
-* stepping fail on the whole circuit and the plain transient fallback stopped at tt
-optran 0 0 0 100n 60u 20u
-
 save v(out)
 ac dec 10 100 10k
 meas ac out_db find vdb(out) at=1k

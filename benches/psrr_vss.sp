@@ -42,17 +42,9 @@ xdut VDD CHIPGROUND CHIPGROUND VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP REA
 ccompare CMP CHIPGROUND 5f
 cready READY CHIPGROUND 5f
 
-* start newton near the working point, as the fixed-code benches do
-.options itl2=500
-.nodeset v(OUT)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.va)={vdd/2} v(READY)={vddd} v(xdut.readya)={vdd}
-.nodeset v(xdut.xoutput.ngate)=0.74 v(xdut.xoutput.pgate)={vdd-0.8} v(xdut.xoutput.readyb)=0
-.nodeset v(xdut.xoutput.nstack)=2.0 v(xdut.xoutput.pstack)={vdd-1.93} v(xdut.tailn)={vdd-1.0} v(xdut.tailp)=0.84
+.include benches/operating_point.inc
 
 .control
-
-* take the operating point from a 20 us ramp of the sources held to 60 us, since gmin and source
-* stepping fail on the whole circuit and the plain transient fallback stopped at tt
-optran 0 0 0 100n 60u 20u
 
 save v(out)
 ac dec 10 100 10k
