@@ -6,14 +6,13 @@
 
 * board
 .nodeset v(iref)={vdd-1.01} v(refdiode)=0.90 v(vin)={vdd/2} v(ref)={vdd/2} v(out)={vdd/2} v(ready)={vddd}
-.nodeset v(cmp)=0
 
 * loop
 .nodeset v(xdut.sum)={vdd/2} v(xdut.va)={vdd/2}
 
 * block links
-.nodeset v(xdut.biascmp)=0 v(xdut.biasin)={vdd-0.93} v(xdut.cmpa)=0 v(xdut.readya)={vdd} v(xdut.sense)={vdd}
-.nodeset v(xdut.sensedevice)=0 v(xdut.senseon)=0 v(xdut.tn0)=0 v(xdut.tn1)=0 v(xdut.tn2)=0 v(xdut.tn3)=0
+.nodeset v(xdut.biascmp)=0 v(xdut.biasin)={vdd-0.93} v(xdut.readya)={vdd}
+.nodeset v(xdut.tn0)=0 v(xdut.tn1)=0 v(xdut.tn2)=0 v(xdut.tn3)=0
 .nodeset v(xdut.tn4)={vdd} v(xdut.tp0)={vdd} v(xdut.tp1)={vdd} v(xdut.tp2)={vdd} v(xdut.tp3)={vdd} v(xdut.tp4)=0
 
 * input stage
@@ -41,16 +40,20 @@
 .nodeset v(xdut.xbias.refsource)={vdd-0.67} v(xdut.xbias.supplyhyst)={vdd/2-0.17} v(xdut.xbias.supplylow)=0.11
 .nodeset v(xdut.xbias.supplytap)={vdd/2-0.21}
 
-* comparator
-.nodeset v(xdut.xcomparator.diode)={vdd} v(xdut.xcomparator.first)=0.41 v(xdut.xcomparator.mirror)=0.21
-.nodeset v(xdut.xcomparator.run)=0 v(xdut.xcomparator.runsense)={vdd-0.66} v(xdut.xcomparator.second)={vdd}
-.nodeset v(xdut.xcomparator.tail)={vdd/2+0.27}
-
 * level shifters
-.nodeset v(xdut.xshift.donehigh)={vdd} v(xdut.xshift.xdowncmp.inb)={vdd} v(xdut.xshift.xdownready.inb)=0
+.nodeset v(xdut.xshift.xdownready.inb)=0
 .nodeset v(xdut.xshift.xdownready.inlogic)=0 v(xdut.xshift.xdownready.pullup)={vddd} v(xdut.xshift.xup0.dn)={vddd}
 .nodeset v(xdut.xshift.xup0.na)={vdd} v(xdut.xshift.xup0.nb)=0 v(xdut.xshift.xup1.dn)={vddd} v(xdut.xshift.xup1.na)={vdd}
 .nodeset v(xdut.xshift.xup1.nb)=0 v(xdut.xshift.xup2.dn)={vddd} v(xdut.xshift.xup2.na)={vdd} v(xdut.xshift.xup2.nb)=0
 .nodeset v(xdut.xshift.xup3.dn)={vddd} v(xdut.xshift.xup3.na)={vdd} v(xdut.xshift.xup3.nb)=0 v(xdut.xshift.xup4.dn)=0
-.nodeset v(xdut.xshift.xup4.na)=0 v(xdut.xshift.xup4.nb)={vdd} v(xdut.xshift.xupdone.dn)=0 v(xdut.xshift.xupdone.na)=0
-.nodeset v(xdut.xshift.xupdone.nb)={vdd}
+.nodeset v(xdut.xshift.xup4.na)=0 v(xdut.xshift.xup4.nb)={vdd}
+
+* sense path, at rest, or searching with DONE low where a deck sets searching=1
+.param searching=0 resting={1-searching}
+.nodeset v(cmp)={searching*vddd} v(xdut.cmpa)={searching*vdd} v(xdut.senseon)={searching*vdd}
+.nodeset v(xdut.sense)={vdd-searching*0.25} v(xdut.sensedevice)={searching*(vdd-1.05)}
+.nodeset v(xdut.xcomparator.diode)={vdd-searching*1.05} v(xdut.xcomparator.tail)={vdd/2+0.27+searching*(vdd/2-0.27)}
+.nodeset v(xdut.xcomparator.first)={0.41+searching*(vdd-0.41)} v(xdut.xcomparator.mirror)=0.25 v(xdut.xcomparator.run)=0
+.nodeset v(xdut.xcomparator.runsense)={resting*(vdd-0.66)} v(xdut.xcomparator.second)={resting*vdd}
+.nodeset v(xdut.xshift.donehigh)={resting*vdd} v(xdut.xshift.xdowncmp.inb)={resting*vdd}
+.nodeset v(xdut.xshift.xupdone.dn)={searching*vddd} v(xdut.xshift.xupdone.na)={searching*vdd} v(xdut.xshift.xupdone.nb)={resting*vdd}

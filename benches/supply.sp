@@ -37,7 +37,9 @@ echo "rest_comparator_ua = $&rest_comparator_ua"
 echo "rest_total_ua = $&rest_total_ua"
 
 * searching, DONE low, the figures of the block table
-* newton starts again from the nodesets of the rested sense path and finds it running
+* move the sense path's nodesets to their searching values first, as newton missed it from rest at ss_cold
+alterparam searching=1
+reset
 alter vdone dc=0
 op
 let input_ua = i(v.xdut.vinput) * 1e6
