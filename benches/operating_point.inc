@@ -1,8 +1,8 @@
 * start newton at the resting equilibrium, code 16, READY and DONE high, every latch in its state
 * values are the middle of the five corners, written against VDD where a node follows it
 * leave the tails free, since nodesets a tenth of a volt off there sent newton to NaN at ss_cold
-* ss_cold still takes about 450 iterations, hence the larger itl1
-.options itl1=1000 itl2=500
+* ss_cold takes 450 to 1300 iterations as the start moves by a few tens of mV, hence the larger itl1
+.options itl1=4000 itl2=500
 
 * board
 .nodeset v(iref)={vdd-1.01} v(refdiode)=0.90 v(vin)={vdd/2} v(ref)={vdd/2} v(out)={vdd/2} v(ready)={vddd}
@@ -41,19 +41,19 @@
 .nodeset v(xdut.xbias.supplytap)={vdd/2-0.21}
 
 * level shifters
-.nodeset v(xdut.xshift.xdownready.inb)=0
-.nodeset v(xdut.xshift.xdownready.inlogic)=0 v(xdut.xshift.xdownready.pullup)={vddd} v(xdut.xshift.xup0.dn)={vddd}
-.nodeset v(xdut.xshift.xup0.na)={vdd} v(xdut.xshift.xup0.nb)=0 v(xdut.xshift.xup1.dn)={vddd} v(xdut.xshift.xup1.na)={vdd}
-.nodeset v(xdut.xshift.xup1.nb)=0 v(xdut.xshift.xup2.dn)={vddd} v(xdut.xshift.xup2.na)={vdd} v(xdut.xshift.xup2.nb)=0
-.nodeset v(xdut.xshift.xup3.dn)={vddd} v(xdut.xshift.xup3.na)={vdd} v(xdut.xshift.xup3.nb)=0 v(xdut.xshift.xup4.dn)=0
-.nodeset v(xdut.xshift.xup4.na)=0 v(xdut.xshift.xup4.nb)={vdd}
+.nodeset v(xdut.xshift.xdownready.inb)=0 v(xdut.xshift.xdownready.inlogic)=0 v(xdut.xshift.xdownready.pullup)={vddd}
+.nodeset v(xdut.xshift.xup0.dn)={vddd} v(xdut.xshift.xup0.na)={vdd} v(xdut.xshift.xup0.nb)=0
+.nodeset v(xdut.xshift.xup1.dn)={vddd} v(xdut.xshift.xup1.na)={vdd} v(xdut.xshift.xup1.nb)=0
+.nodeset v(xdut.xshift.xup2.dn)={vddd} v(xdut.xshift.xup2.na)={vdd} v(xdut.xshift.xup2.nb)=0
+.nodeset v(xdut.xshift.xup3.dn)={vddd} v(xdut.xshift.xup3.na)={vdd} v(xdut.xshift.xup3.nb)=0
+.nodeset v(xdut.xshift.xup4.dn)=0 v(xdut.xshift.xup4.na)=0 v(xdut.xshift.xup4.nb)={vdd}
 
 * sense path, at rest, or searching with DONE low where a deck sets searching=1
 .param searching=0 resting={1-searching}
 .nodeset v(cmp)={searching*vddd} v(xdut.cmpa)={searching*vdd} v(xdut.senseon)={searching*vdd}
 .nodeset v(xdut.sense)={vdd-searching*0.25} v(xdut.sensedevice)={searching*(vdd-1.05)}
 .nodeset v(xdut.xcomparator.diode)={vdd-searching*1.05} v(xdut.xcomparator.tail)={vdd/2+0.27+searching*(vdd/2-0.27)}
-.nodeset v(xdut.xcomparator.first)={0.41+searching*(vdd-0.41)} v(xdut.xcomparator.mirror)=0.25 v(xdut.xcomparator.run)=0
+.nodeset v(xdut.xcomparator.first)={0.41+searching*(vdd-0.41)} v(xdut.xcomparator.mirror)={0.21+searching*0.1} v(xdut.xcomparator.run)=0
 .nodeset v(xdut.xcomparator.runsense)={resting*(vdd-0.66)} v(xdut.xcomparator.second)={resting*vdd}
 .nodeset v(xdut.xshift.donehigh)={resting*vdd} v(xdut.xshift.xdowncmp.inb)={resting*vdd}
 .nodeset v(xdut.xshift.xupdone.dn)={searching*vddd} v(xdut.xshift.xupdone.na)={searching*vdd} v(xdut.xshift.xupdone.nb)={resting*vdd}
