@@ -40,14 +40,14 @@ CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
 | Block | File | Contents | Current from VDD at the start code (µA) |
 |---|---|---|---|
 | input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 167.0 |
-| output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, stack feeds cascoded from rail-referred diodes, followers cut by READY, Miller capacitors with MOS nulling resistors, READY clamp | 561.0, of which 379.0 in M31 and M32 |
-| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector with hysteresis on the supply and on IREF | 140.1 |
-| comparator | ip/comparator.spice | continuous time, two stages and an inverter, second stage cut and held while READY is low | 14.7 |
+| output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, stack feeds cascoded from rail-referred diodes, followers cut by READY, Miller capacitors with MOS nulling resistors, READY clamp | 561.1, of which 379.3 in M31 and M32 |
+| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector with hysteresis on the supply and on IREF | 139.7 |
+| comparator | ip/comparator.spice | continuous time, two stages and an inverter, second stage cut and held while READY is low | 14.6 |
 | level_shift | ip/level_shift.spice | five up shifters with true and complement outputs, a down shifter for CMP and one for READY that stays low without VDD | below 0.001 |
 | feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | none |
 | minab_trim | rtl/minab_trim.sv | synchronisers, 8-cycle wait, four cycles a bit, start code 16 | on VDDD |
 
-The block currents are from the supply bench (`make sim BENCH=supply`), an operating point at tt, 3.3 V and 27 °C with the output stage extracted from its layout, the trim held at the start code and each block on its own branch of VDD, 882.8 µA in all. Like the other small-signal benches it takes its operating point from a 20 µs ramp of the supplies held to 60 µs. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
+The block currents are from the supply bench (`make sim BENCH=supply`), an operating point at tt, 3.3 V and 27 °C with the output stage extracted from its layout, the trim held at the start code and each block on its own branch of VDD and DONE low as during the search, 882.4 µA in all (`signoff sim` at commit de0fd63). With DONE high the sense path rests and the same bench reads 848.3 µA, 34.1 µA less. Like the other small-signal benches it takes its operating point from Newton, started from nodesets on the nodes of every block and latch. The bias block's figure includes the tail and bias currents that it sources into the other blocks.
 
 ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim logic through ngspice's d_cosim with Icarus and drives its outputs with sg13g2_stdcell buffers. Neither is listed as a cell, and the benches of the whole circuit include both.
 
@@ -139,11 +139,11 @@ Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `s
 
 Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 12 to 18 at tt, 10 to 17 at ss_cold, 12 to 16 at ss_hot, 13 to 20 at ff_cold and 13 to 18 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.3 µs after READY returns. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
 
-The transistors' loop crosses unity gain at 0.63 MHz (ss_hot) to 1.31 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 143 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners. The small-signal benches (ac, noise, psrr and psrr_vss) take their operating point from a supply ramp, which the sign-off notes as a transient fallback.
+The transistors' loop crosses unity gain at 0.63 MHz (ss_hot) to 1.31 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 143 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners. In that run the small-signal benches (ac, noise, psrr and psrr_vss) took their operating point from a supply ramp, which the sign-off noted as a transient fallback. They now take it from Newton, and their `signoff sim` runs at commit de0fd63, extracted, read 103.5 to 107.1 dB of gain, 75.0 to 79.6° of phase margin, 29.2 to 46.9 nV/√Hz, 99.2 to 106.0 dB of rejection from VDD and 57.0 to 62.7 dB from VSS.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best. The rows left there are the project's own. power_down names the power-down pin of the specification's later work, psrr_vss the stretch row on VSS rejection, which the sign-off prints as missed, iq_supply_change the trim budget's term for the supply, which the stage bench reads above its 1%, and minab:faults:miller_plates_left_out the planted fault on C_D, whose phase-margin runs fail at two corners but give no value at a third. That last row is under a key of the sign-off, so minab ends SIGNOFF OPEN and is not signed off.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best. The rows left there are the project's own. power_down names the power-down pin of the specification's later work, psrr_vss the stretch row on VSS rejection, which the sign-off prints as missed, and iq_supply_change the trim budget's term for the supply, which the stage bench reads above its 1%. The planted fault on C_D has no row any more, since with the operating point from Newton its ac run reads a phase margin at every corner, 44.6° at tt, 31.4° at ff_cold and 36.9° at ff_hot (`signoff sim` on a patched copy at commit de0fd63, extracted).
 
 | Command | What it does |
 |---|---|
@@ -157,7 +157,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 79929ac) took 43.5 minutes, over the specification's aim of 30, and ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for minab, whose C_D fault was not counted as caught. Of that, the specification's rows took 2052 s, the five planted faults 481 s and the drawn core's rows 69 s. The run of commit 74bfe20, with that fault listed in signoff/pending, took 41.2 minutes (1853 s of rows, 487 s of faults, 118 s of the drawn core's rows), gave the same figures and ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for minab with exit 0. The swing bench alone takes 9 to 11 minutes a corner, and both the time and the fault are listed in signoff/pending. The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 79929ac) took 43.5 minutes, over the specification's aim of 30, and ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for minab, whose C_D fault was not counted as caught. Of that, the specification's rows took 2052 s, the five planted faults 481 s and the drawn core's rows 69 s. The run of commit 74bfe20, with that fault listed in signoff/pending, took 41.2 minutes (1853 s of rows, 487 s of faults, 118 s of the drawn core's rows), gave the same figures and ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for minab with exit 0. The swing bench alone takes 9 to 11 minutes a corner, and the time is listed in signoff/pending. The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 
