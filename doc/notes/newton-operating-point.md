@@ -37,4 +37,4 @@ The supply bench's second operating point, DONE low, started from the resting no
 | rest_saving_ua (µA) | 34.11 | 33.25 | 33.30 | 39.08 | 38.87 |
 | pm_deg with C_D at a quarter (°) | 44.61 | 51.24 | 52.75 | 31.39 | 36.94 |
 
-The ramp gave the same figures at tt and at ff_cold on the same commit's circuit (pm_deg 77.45 and 76.55), so the margins at ff_cold and ff_hot above those of the clean-clone CI run of commit 79929ac (71.5° and 71.7°) come from the circuit since, not from the method. The offset bench reads the output from the operating point of each of its 10 mismatch samples at tt: -0.487 to 0.531 mV, a sigma of 0.302 mV, as with the power-up transient. With C_D at a quarter the loop's equilibrium is unstable, which Newton does not mind, and the ac bench reads a margin at every corner, below 50° at tt, ff_cold and ff_hot.
+The ramp gave the same figures at tt and at ff_cold on the same commit's circuit (pm_deg 77.45 and 76.55), so the margins at ff_cold and ff_hot above those of the clean-clone CI run of commit 79929ac (71.5° and 71.7°) come from the circuit since, not from the method. The offset bench reads the output from the operating point of each of its 10 mismatch samples at tt: -0.487 to 0.531 mV, a sigma of 0.302 mV, as with the power-up transient. As a check away from the nominal devices, the ac bench with 5 mismatch samples and the offset bench with 10 at ss_cold converged without a fallback too, reading 79.50 to 79.78° and a sigma of 0.294 mV (`signoff sim`, same commit). With C_D at a quarter the loop's equilibrium is unstable, which Newton does not mind, and the ac bench reads a margin at every corner, below 50° at tt, ff_cold and ff_hot.
