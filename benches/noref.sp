@@ -17,6 +17,10 @@ vsource VSRC 0 {vdd/2}
 
 .control
 save v(done) v(out) v(vddd) i(vsupply)
+* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
+* since at 1 each clock edge took twice the timepoints (noref at ff_hot, 72 against 38 s, the same current)
+set xtrtol=7
+
 * run 10 ms, long after the clock has stopped, so the floating nodes have settled
 * leave out the largest step, so the step argument sets it, and the sources' edges still get their breakpoints
 tran 10u 10m

@@ -17,7 +17,13 @@ vsource VSRC 0 {vdd/2}
 
 .control
 save v(en) v(done) i(vground_out) i(vload) i(vsource)
-tran 1u 1.065m 0 1u
+* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
+* since at 1 each clock edge took twice the timepoints (ramp at ss_cold, 84 s to 1.065 ms against 52 s to 1.037 ms, the same current)
+set xtrtol=7
+
+* end 4 us after the latest DONE, which comes 31 us after EN, since the current has settled by then
+* (ramp at ss_cold, the same current from 1.035 to 1.037 ms as from 1.055 to 1.065 ms)
+tran 1u 1.037m 0 1u
 meas tran en_up when v(en)=0.6 rise=1
 meas tran done_up when v(done)=0.6 rise=1
 let time_us = (done_up - en_up)*1e6
