@@ -6,10 +6,8 @@ minab output swing at 1 kHz, amplitude stepped within one run
 * enable raised during a 5 us supply ramp, so the search must wait for READY
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 
-* relax the absolute tolerances in this deck alone, whose limit lies far above the error that they add
-* keep reltol at the configuration's 1e-4 and the step at 0.5 us, since with either relaxed the run
-* stopped on a too small timestep where SENSE swings through the comparator's trip at a zero crossing
-.options chgtol=1e-14 abstol=1e-10 vntol=1e-5
+* relax the tolerances in this deck alone, whose limit lies far above the error that they add
+.options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 
@@ -28,7 +26,13 @@ bsource VSRC 0 v = vdd/2 + (time > start) * sin(6.283185307179586*1k*(time - sta
 
 .control
 save v(out)
-tran 1u 12.05m 0 0.5u
+* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
+* since at 1 each clock edge took twice the timepoints (swing at tt, 239 against 152 s, the same swing)
+set xtrtol=7
+
+* a 1 us step at reltol 1e-3, since with the sense path at rest after DONE no zero crossing
+* stops the run any more (swing at every corner, the swing of the CI run of 79929ac to 0.01 Vpp)
+tran 1u 12.05m 0 1u
 linearize v(out)
 wrdata swing_out.txt v(out)
 .endc

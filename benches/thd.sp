@@ -11,14 +11,18 @@ vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 * 1% more at the source for the 50 ohm ahead of the input resistor
 vsource VSRC 0 sin({vdd/2} 0.808 5k 50u)
 
-* looser absolute tolerances shorten the run
-.options chgtol=1e-14 abstol=1e-10 vntol=1e-5
+* looser tolerances shorten the run
+.options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
 
-* keep the step at 1/800 of a period, since at 1/400 the run at ss_cold stopped on a too small timestep
-* at a zero crossing of the output
 .control
 save v(out)
-tran 0.25u 650u 0 0.25u
+* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
+* since at 1 each clock edge took twice the timepoints (thd at tt, 102 against 43 s)
+set xtrtol=7
+
+* a 1 us step at reltol 1e-3, since with the sense path at rest after DONE no zero crossing
+* stops the run any more (thd at every corner, within 0.2 dB of the CI run of 79929ac)
+tran 0.25u 650u 0 1u
 linearize v(out)
 wrdata thd_out.txt v(out)
 .endc

@@ -6,10 +6,8 @@ minab whole circuit, 2 Vpp at 1 kHz after calibration
 * enable raised during a 5 us supply ramp, so the search must wait for READY
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 
-* relax the absolute tolerances in this deck alone, whose limit lies far above the error that they add
-* keep reltol at the configuration's 1e-4 and the step at 0.5 us, since with either relaxed the run
-* stopped on a too small timestep where SENSE swings through the comparator's trip at a zero crossing
-.options chgtol=1e-14 abstol=1e-10 vntol=1e-5
+* relax the tolerances in this deck alone, whose limit lies far above the error that they add
+.options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
 vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
 
@@ -19,7 +17,13 @@ vsource VSRC 0 sin({vdd/2} 1.01 1k 50u)
 
 .control
 save v(vin) v(out)
-tran 0.2u 2.05m 0 0.5u
+* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
+* since at 1 each clock edge took twice the timepoints (top at ff_cold, 142 against 66 s, the same gain error)
+set xtrtol=7
+
+* a 1 us step at reltol 1e-3, since with the sense path at rest after DONE no zero crossing
+* stops the run any more (top at every corner, the gain error of the CI run of 79929ac to 0.0001%)
+tran 0.2u 2.05m 0 1u
 meas tran vin_pp pp v(vin) from=1.05m to=2.05m
 meas tran out_pp pp v(out) from=1.05m to=2.05m
 set swing = "$&out_pp"
