@@ -19,9 +19,8 @@ vsource VSRC 0 {vdd/2}
 save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vground_out) i(vload) i(vsource) i(vsupply) i(vlogic)
 save v(xdut.xanalog.sense) v(xdut.xanalog.sensedevice) @n.xdut.xanalog.xcomparator.xmsense.nsg13_hv_nmos[ids]
 
-* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
-* since at 1 each clock edge took twice the timepoints (cal at tt, 84 against 40 s, the same figures)
-set xtrtol=7
+* leave trtol at the 1 that ngspice sets for the co-simulation, although 7 halved the run with the same figures,
+* since at 7 mismatch sample 5 stopped on a too small timestep as READY rose (cal at ss_cold, 4.68 us)
 
 * end 4 us after the latest DONE, which comes 31 us after EN, and read the currents settled from 36 us,
 * since they settle within 2 us of DONE (cal at every corner, the same currents as from 37 to 41 us)
