@@ -20,7 +20,8 @@ save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vground_out) i
 save v(xdut.xanalog.sense) v(xdut.xanalog.sensedevice) @n.xdut.xanalog.xcomparator.xmsense.nsg13_hv_nmos[ids]
 
 * leave trtol at the 1 that ngspice sets for the co-simulation, although 7 halved the run with the same figures,
-* since at 7 mismatch sample 5 stopped on a too small timestep as READY rose (cal at ss_cold, 4.68 us)
+* since at 7 mismatch samples stopped on a too small timestep as READY rose (cal at ss_cold, sample 5, and at
+* ff_cold, sample 9), as others do at 1 (cal at ff_cold, samples 1, 3 and 8) until the detector is mended
 
 * end 4 us after the latest DONE, which comes 31 us after EN, and read the currents settled from 36 us,
 * since they settle within 2 us of DONE (cal at every corner, the same currents as from 37 to 41 us)
