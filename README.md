@@ -157,7 +157,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 79929ac) took 43.5 minutes, over the specification's aim of 30, and ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for minab, whose C_D fault was not counted as caught. Of that, the specification's rows took 2052 s, the five planted faults 481 s and the drawn core's rows 69 s. The run of commit 74bfe20, with that fault listed in signoff/pending, took 41.2 minutes (1853 s of rows, 487 s of faults, 118 s of the drawn core's rows), gave the same figures and ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for minab with exit 0. The swing bench alone takes 9 to 11 minutes a corner, and both the time and the fault are listed in signoff/pending. The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 79929ac) took 43.5 minutes, over the specification's aim of 30, and ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for minab, whose C_D fault was not counted as caught. Of that, the specification's rows took 2052 s, the five planted faults 481 s and the drawn core's rows 69 s. The run of commit 74bfe20, with that fault listed in signoff/pending, took 41.2 minutes (1853 s of rows, 487 s of faults, 118 s of the drawn core's rows), gave the same figures and ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for minab with exit 0. Since the sense path rests after DONE, the signal decks run at reltol 1e-3 with a 1 µs largest step, and the top, thd, swing, dip, noref and ramp decks at ngspice's own trtol of 7, which ngspice otherwise lowers to 1 for the co-simulation. Single-threaded runs of `signoff sim` at each corner (commit 66727db with these decks, output stage extracted) take 61 to 104 s a cal run, 50 to 66 s a top run and 43 to 58 s a thd run, and swing is the longest deck at 148 to 184 s a corner. Summed over the rows, with the small-signal benches and the model timed at tt alone and counted five times, that is about 8,800 s of simulation against the budget of 10,800 s. No clean-clone run has timed these decks yet, so the CI time stays listed in signoff/pending beside the fault. In the same runs the supply_fall bench at tt and the cal bench at ff_cold in its mismatch samples 1, 3 and 8 stop on a too small timestep as the supply detector trips at power-up, so those rows give no value there (see the note on power-up runs stopping at the supply detector's trip). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 
