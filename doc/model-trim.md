@@ -4,10 +4,10 @@ Calibration of the real-number model by the trim logic (rtl/minab_trim.sv) at ea
 
 | Corner | Codes reached | Start currents trimmed into 368 to 432 µA (µA at code 16) | Trimmed current, codes 1 to 30 (µA) | Starts that miss | Misses that end on codes 1 to 30 |
 |---|---|---|---|---|---|
-| tt | 0 to 31 (32 of 32) | 237 to 631 | 396.1 to 406.6 | 25 | 0 |
-| ss_cold | 0 to 31 (32 of 32) | 237 to 639 | 396.2 to 406.9 | 24 | 0 |
-| ss_hot | 0 to 31 (32 of 32) | 234 to 656 | 396.3 to 407.5 | 21 | 0 |
-| ff_cold | 0 to 31 (32 of 32) | 243 to 614 | 396.3 to 406.2 | 29 | 0 |
-| ff_hot | 0 to 31 (32 of 32) | 237 to 631 | 396.4 to 407.1 | 25 | 0 |
+| tt | 0 to 31 (32 of 32) | 237 to 631 | 396.5 to 407.0 | 25 | 0 |
+| ss_cold | 0 to 31 (32 of 32) | 240 to 631 | 396.2 to 406.7 | 26 | 0 |
+| ss_hot | 0 to 31 (32 of 32) | 234 to 647 | 396.2 to 406.9 | 22 | 0 |
+| ff_cold | 0 to 31 (32 of 32) | 240 to 622 | 396.2 to 406.7 | 27 | 0 |
+| ff_hot | 0 to 31 (32 of 32) | 237 to 639 | 396.0 to 406.8 | 24 | 0 |
 
 A start that misses and ends on code 0 or 31 lies beyond an end of the trim range.
