@@ -15,3 +15,5 @@ The runs below were made by hand on copies of the failing deck, one deck a run, 
 | the same ramp as a plain transient from zero | settles, OUT at 1.49994 V at 60 µs |
 
 With a largest step of 50 ns in the ac deck itself, the model bench passed at all five corners at 3.0 V through `make model-thd`, but the ac bench at ff_cold and its nominal 3.6 V then stopped on a too small timestep, where it passes at 100 ns (`make plots`, extracted). The deck keeps its 100 ns step, since a smaller one only moves the failure to another corner, which points to the rested sense path and not to the bench. It stays open: the model-thd record and its curve are not made again, and the sense path's state after DONE needs a look for a node that rests without a defined level.
+
+The small-signal benches now take their operating point from Newton at the resting equilibrium instead of a ramp (see the note on the Newton operating point of the small-signal benches). With that deck `make model-thd` ran at all five corners at VDD 3.0 V in 3.7 minutes, and `make plots` made the loop curve again, so both records show the present circuit.
