@@ -26,9 +26,9 @@ bsource VSRC 0 v = vdd/2 + (time > start) * sin(6.283185307179586*1k*(time - sta
 
 .control
 save v(out)
-* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
-* since at 1 each clock edge took twice the timepoints (swing at tt, 239 against 152 s, the same swing)
-set xtrtol=7
+* leave trtol at the 1 that ngspice sets for the co-simulation, since at 7 the run at ff_cold stopped on
+* a too small timestep at 9.66 ms, where the clipped n side's stack recovers at the 2.6 Vpp step
+* (swing at ff_cold, see the note on the swing run in clipping)
 
 * a 1 us step at reltol 1e-3, since with the sense path at rest after DONE no zero crossing
 * stops the run any more (swing at every corner, the swing of the CI run of 79929ac to 0.01 Vpp)
