@@ -97,7 +97,7 @@ a fit about code 16 of the stage's law I32 = (W/L)32/(W/L)11·(2·I6 − I9), wh
 
 Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (from its gain at 100 kHz and C_D), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The model never takes the loop figure that it is compared on.
 
-`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs the model's THD at 5 kHz and 3.0 V stays at its numerical floor until the rails clip, and the largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold, 2.2 at ss_hot and 2.3 at ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 243 and 614 µA into 368 to 432 µA at every corner, and ends on 396.1 to 407.5 µA wherever it stops on codes 1 to 30. Both records, doc/iq_code.png, doc/thd.png and the loop gain of doc/loop.png (`make plots`) were made before the stack-feed cascodes, the followers' cut and the comparator's cut, and have not been made again since, so the curves that they show are the earlier circuit's.
+`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs, made on the circuit with the sense path at rest (model-trim before READY's delay, model-thd after the Newton operating point, neither of which enters the model's block figures), the model's THD at 5 kHz and 3.0 V stays at its numerical floor, the print precision of its output, until the rails clip, so it gives only the clipping knee. The largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold and 2.2 at ss_hot and ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 240 and 622 µA into 368 to 432 µA at every corner, and ends on 396.0 to 407.0 µA wherever it stops on codes 1 to 30. doc/loop.png (`make plots`) shows the loop gain of the ac bench from its Newton operating point.
 
 ## Logic
 

@@ -46,7 +46,7 @@ where the follower runs at M10's density, at code 13. With 22 µA in each load t
 | IREF | analog input | | 20 µA drawn out of the pin |
 | CLK | logic input | VDDD | 1 MHz search clock, may stop once DONE is high |
 | EN | logic input | VDDD | asynchronous enable, low resets the trim to code 16 |
-| DONE | logic output | VDDD | high once the code is frozen |
+| DONE | logic output | VDDD | high once the code is frozen, which also rests the current-sense path |
 | CODE[4:0] | logic output | VDDD | trim code, for test |
 
 ## Operating conditions
@@ -100,7 +100,7 @@ At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the 
 
 ## Curves
 
-The loop gain is from the ac bench at each corner with the output stage extracted (`make plots`). THD against amplitude is from the model at VDD 3.0 V (`make model-thd`), and I_Q against code shows the code sweep of the extracted output stage with the model's fitted law (`make model-trim`). The layout picture is from `make picture` on the present drawing. The other three curves were made before the stack-feed cascodes, the followers' cut and the comparator's cut and not made again since, so they show the earlier circuit.
+The loop gain is from the ac bench at each corner with the output stage extracted (`make plots`). THD against amplitude is from the model at VDD 3.0 V (`make model-thd`), and I_Q against code shows the code sweep of the extracted output stage with the model's fitted law (`make model-trim`). The layout picture is from `make picture` on the present drawing. The three curves were made again on the circuit with the sense path at rest. The model's THD stays at the print precision of its output below clipping, so that curve shows only the clipping knee.
 
 ![Loop gain and phase](loop.png)
 
@@ -112,6 +112,6 @@ The loop gain is from the ac bench at each corner with the output stage extracte
 
 ## Power-up
 
-Raise EN only once VDD has reached 3.0 V. IREF may arrive before or after EN. The search waits for READY, which rises once the IREF copy is present and VDD is above 2.48 to 2.83 V over the corners, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 30 to 31 µs after EN when READY is already high. READY falls again 0.27 to 0.34 V below the threshold at which it rose, or at about half its IREF. While READY is low the followers of both output devices lose their supply, so through a slow ramp of VDD or of IREF neither output device carries more than 10 µA, and with IREF missing VDD draws at most 0.1 mA once settled. The READY that the logic sees stays low whenever VDD is below the threshold and VDDD is present. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds. EN low resets the code to 16 and DONE low at once, without a clock.
+Raise EN only once VDD has reached 3.0 V. IREF may arrive before or after EN. The search waits for READY, which rises once the IREF copy is present and VDD is above 2.48 to 2.83 V over the corners, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 30 to 31 µs after EN when READY is already high. READY falls again 0.27 to 0.34 V below the threshold at which it rose, or at about half its IREF. While READY is low the followers of both output devices lose their supply, so through a slow ramp of VDD or of IREF neither output device carries more than 10 µA, and with IREF missing VDD draws at most 0.1 mA once settled. The READY that the logic sees stays low whenever VDD is below the threshold and VDDD is present. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds, and the current-sense path rests: the sense device's drain is switched off the comparison node and the comparator is cut, so neither draws current nor follows the signal. A READY dip after DONE leaves the code and DONE alone. EN low resets the code to 16 and DONE low at once, without a clock, and the sense path runs again for the next search.
 
 A power-down pin with a defined wake-up is not yet part of MINAB.
