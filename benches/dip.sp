@@ -20,9 +20,8 @@ vsource VSRC 0 {vdd/2}
 
 .control
 save v(en) v(done) v(xdut.ready) i(vground_out) i(vload) i(vsource)
-* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
-* since at 1 each clock edge took twice the timepoints (dip at ss_cold, 141 s to 80 us against 59 s to 58 us, the same current)
-set xtrtol=7
+* leave trtol at the 1 that ngspice sets for the co-simulation, since at 7 nine of the cal deck's 55 runs
+* stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation)
 
 * end 4 us after the latest DONE, 31 us after READY's return near 22.7 us, since the current has settled
 * by then (dip at ss_cold, the same current from 56 to 58 us as from 70 to 80 us)

@@ -17,9 +17,8 @@ vsource VSRC 0 {vdd/2}
 
 .control
 save v(done) v(out) v(vddd) i(vsupply)
-* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
-* since at 1 each clock edge took twice the timepoints (noref at ff_hot, 72 against 38 s, the same current)
-set xtrtol=7
+* leave trtol at the 1 that ngspice sets for the co-simulation, since at 7 nine of the cal deck's 55 runs
+* stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation)
 
 * run 10 ms, long after the clock has stopped, so the floating nodes have settled
 * leave out the largest step, so the step argument sets it, and the sources' edges still get their breakpoints

@@ -17,9 +17,8 @@ vsource VSRC 0 {vdd/2}
 
 .control
 save v(en) v(done) i(vground_out) i(vload) i(vsource)
-* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
-* since at 1 each clock edge took twice the timepoints (ramp at ss_cold, 84 s to 1.065 ms against 52 s to 1.037 ms, the same current)
-set xtrtol=7
+* leave trtol at the 1 that ngspice sets for the co-simulation, since at 7 nine of the cal deck's 55 runs
+* stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation)
 
 * end 4 us after the latest DONE, which comes 31 us after EN, since the current has settled by then
 * (ramp at ss_cold, the same current from 1.035 to 1.037 ms as from 1.055 to 1.065 ms)

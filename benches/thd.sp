@@ -16,9 +16,8 @@ vsource VSRC 0 sin({vdd/2} 0.808 5k 50u)
 
 .control
 save v(out)
-* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
-* since at 1 each clock edge took twice the timepoints (thd at tt, 102 against 43 s)
-set xtrtol=7
+* leave trtol at the 1 that ngspice sets for the co-simulation, since at 7 nine of the cal deck's 55 runs
+* stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation)
 
 * a 1 us step at reltol 1e-3, since with the sense path at rest after DONE no zero crossing
 * stops the run any more (thd at every corner, within 0.2 dB of the CI run of 79929ac)

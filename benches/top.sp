@@ -17,9 +17,8 @@ vsource VSRC 0 sin({vdd/2} 1.01 1k 50u)
 
 .control
 save v(vin) v(out)
-* keep trtol at ngspice's default of 7, which ngspice lowers to 1 for the co-simulation unless told,
-* since at 1 each clock edge took twice the timepoints (top at ff_cold, 142 against 66 s, the same gain error)
-set xtrtol=7
+* leave trtol at the 1 that ngspice sets for the co-simulation, since at 7 nine of the cal deck's 55 runs
+* stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation)
 
 * a 1 us step at reltol 1e-3, since with the sense path at rest after DONE no zero crossing
 * stops the run any more (top at every corner, the gain error of the CI run of 79929ac to 0.0001%)

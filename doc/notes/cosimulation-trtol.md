@@ -17,4 +17,4 @@ At trtol 1 the cal bench at tt took 3813 timepoints, about 60 in each microsecon
 
 Every run is `signoff sim` or its deck by hand, single-threaded on a shared machine, with the output stage extracted. The thd figures lie more than 30 dB below their limit and move by about 1 dB with the step control. At trtol 7 all five corners read within 0.15 dB of the CI run of commit 79929ac (-94.6, -93.6, -95.2, -96.2 and -96.1 dBc).
 
-The top, thd, swing, dip, noref and ramp decks set xtrtol to 7, and each ran through at every corner where it has a row. The cal deck does not: at 7 its mismatch sample 5 at ss_cold and sample 9 at ff_cold, both among the ten that CI runs, stopped on a too small timestep as READY rose (4.676 and 3.633 µs), and sample 5 stopped at the same time when the run ended at 41 µs, while at 1 sample 5 ran through (code 13, 405.81 µA). At 1, samples 1, 3 and 8 at ff_cold stop instead (see the note on power-up runs stopping at the supply detector's trip), so neither setting runs CI's 55 cal runs through, and the deck stays at the setting that CI has run so far. The supply-move decks do not either: at 7 and at 3 the supply_rise run at ff_cold stopped at 4.37 µs as the supply detector tripped, while at 2 and at 1 it ran through. Their clock starts 2 µs after the ramp, so no clock edge holds the step short as READY rises. The ramp deck passes READY's rise in the same way, but on a 1 ms ramp, and it ran through at ss_cold to 1.037 and to 1.039 ms. The partial-bias deck has no XSPICE device and has always run at trtol 7.
+With READY's rise delayed by a bias current into a capacitor (see the note on READY's detector at power-up), the cal deck at trtol 7 was run again at CI's 55 runs, the nominal and ten mismatch samples at each corner (`signoff sim` with `--samples 10`, output stage extracted). Nine stopped on a too small timestep: two samples at tt, one at ss_cold, the nominal and four samples at ff_cold and one at ff_hot, at times from 0.60 µs on the supply ramp to 32.3 µs near the end of the search, where ngspice named node ref. At trtol 2 a sample at tt stopped as well, and the runs took about as long as at 1. The swing run at ff_cold stopped at trtol 7 too (see the note on the swing run in clipping). A larger trtol lets the step grow across events that the circuit makes everywhere in a run, not only at READY's rise, so every deck that co-simulates the trim logic now leaves trtol at the 1 that ngspice sets, and pays the clock edges' timepoints.
