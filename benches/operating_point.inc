@@ -38,7 +38,8 @@
 .nodeset v(xdut.xbias.divide8)=0.72 v(xdut.xbias.divide9)=0.36 v(xdut.xbias.ngate)=0.77 v(xdut.xbias.norseries)={vdd}
 .nodeset v(xdut.xbias.readyb)=0 v(xdut.xbias.readynor)={vdd} v(xdut.xbias.refhyst)=0.02 v(xdut.xbias.reflow)=0.02
 .nodeset v(xdut.xbias.refsource)={vdd-0.67} v(xdut.xbias.supplyhyst)={vdd/2-0.17} v(xdut.xbias.supplylow)=0.11
-.nodeset v(xdut.xbias.supplytap)={vdd/2-0.21}
+.nodeset v(xdut.xbias.supplytap)={vdd/2-0.21} v(xdut.xbias.detectb)=0 v(xdut.xbias.delay)={vdd}
+.nodeset v(xdut.xbias.delaysource)={vdd} v(xdut.xbias.readysource)={vdd}
 
 * level shifters
 .nodeset v(xdut.xshift.xdownready.inb)=0 v(xdut.xshift.xdownready.inlogic)=0 v(xdut.xshift.xdownready.pullup)={vddd}

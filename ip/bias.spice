@@ -61,6 +61,9 @@ XRBOTTOM4 DIVIDE9 VSS VSS rppd w=0.5u l=48.1u b=3
 * so READY rises between about 2.5 and 2.85 V
 XMSUPPLYLOAD SUPPLYLOW IREF VDD VDD sg13_hv_pmos w=4u l=4u ng=4
 XMSUPPLYSENSE SUPPLYLOW SUPPLYTAP VSS VSS sg13_hv_nmos w=2u l=10u ng=1
+* about 0.15 pF on the detector's output, so at 2 uA it slews at about 13 V/us and the trip spreads over
+* about 0.2 us, while a supply dip still takes READY down within about 0.1 us
+XCSUPPLYLOW SUPPLYLOW VSS cap_cmim w=10u l=10u
 
 * supply hysteresis
 * without it READY chattered at its threshold in a slow ramp, since the bias moved as the clamps let go
@@ -78,25 +81,41 @@ XMREFSENSE REFLOW NGATE VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 XMREFHYST REFHYST NGATE VSS VSS sg13_hv_nmos w=5u l=4u ng=1
 XMREFHYSTSWITCH REFLOW READY REFHYST VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* ready, high when both detector nodes are low
+* detector, high when both detector nodes are low
 * near-minimum static gates, since they switch only at power-up
 XMNORP1 NORSERIES SUPPLYLOW VDD VDD sg13_hv_pmos w=1u l=1u ng=1
 XMNORP2 READYNOR REFLOW NORSERIES VDD sg13_hv_pmos w=1u l=1u ng=1
 XMNORN1 READYNOR SUPPLYLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMNORN2 READYNOR REFLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
-XMINV1P READYB READYNOR VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMINV1N READYB READYNOR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMINV2P READY READYB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
-XMINV2N READY READYB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMINV1P DETECTB READYNOR VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMINV1N DETECTB READYNOR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* ready delay
+* two IREF fingers (1 uA) charge about 0.6 pF, so READY rises about 1 us after the detector
+* take the hysteresis from after the delay, since taken at the detector its loop snapped on 5 fF nodes
+* and the whole circuit's power-up transients stopped on timestep there
+* the reset is a plain nmos, so READY still falls within a few ns of the detector
+XMDELAYSOURCE DELAYSOURCE IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=2
+XMDELAYCHARGE DELAY DETECTB DELAYSOURCE VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMDELAYRESET DELAY DETECTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XCDELAY DELAY VSS cap_cmim w=20u l=20u
+
+* ready, the delay's threshold
+* READY's pull-up runs from four IREF fingers (2 uA), so READY rises over about 0.1 us and the output
+* stage's followers and clamps let go gradually, while its nmos still pulls it down at once
+XMINV2P READYB DELAY VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMINV2N READYB DELAY VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMREADYSOURCE READYSOURCE IREF VDD VDD sg13_hv_pmos w=4u l=4u ng=4
+XMINV3P READY READYB READYSOURCE VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMINV3N READY READYB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * wire load estimate
-CWSUPPLYLOW SUPPLYLOW VSS 5f
 CWREFLOW REFLOW VSS 5f
 CWREADYNOR READYNOR VSS 5f
-
-* READYB carries ten times the others, which slows the trip's loop through the hysteresis switch
-* and keeps the power-up transients at ff_cold from stopping on timestep as READY rises
-CWREADYB READYB VSS 50f
+CWREADYB READYB VSS 5f
+CWDETECTB DETECTB VSS 5f
+CWDELAYSOURCE DELAYSOURCE VSS 5f
+CWREADYSOURCE READYSOURCE VSS 5f
 
 * the internal nodes get theirs too, since without them the whole circuit's transients stopped on
 * timestep as the detector tripped at power-up, mostly at the cold corners
