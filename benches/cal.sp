@@ -22,33 +22,33 @@ save v(xdut.xanalog.sense) v(xdut.xanalog.sensedevice) @n.xdut.xanalog.xcomparat
 * leave trtol at the 1 that ngspice sets for the co-simulation, although 7 halved the run with the same figures,
 * since at 7 mismatch sample 5 stopped on a too small timestep as READY rose (cal at ss_cold, 4.68 us)
 
-* end 4 us after the latest DONE, which comes 31 us after EN, and read the currents settled from 36 us,
-* since they settle within 2 us of DONE (cal at every corner, the same currents as from 37 to 41 us)
-tran 0.1u 38u 0 0.2u
+* end 4 us after the latest DONE, which comes 33 us after EN since READY's rise is delayed by about 1 us,
+* and read the currents settled from 38 us, since they settle within 2 us of DONE
+tran 0.1u 40u 0 0.5u
 
 * search time and code
 meas tran en_up when v(en)=0.6 rise=1
 meas tran done_up when v(done)=0.6 rise=1
 let time_us = (done_up - en_up)*1e6
 echo "time_us = $&time_us"
-meas tran bit4 find v(code4) at=36u
-meas tran bit3 find v(code3) at=36u
-meas tran bit2 find v(code2) at=36u
-meas tran bit1 find v(code1) at=36u
-meas tran bit0 find v(code0) at=36u
+meas tran bit4 find v(code4) at=38u
+meas tran bit3 find v(code3) at=38u
+meas tran bit2 find v(code2) at=38u
+meas tran bit1 find v(code1) at=38u
+meas tran bit0 find v(code0) at=38u
 let code = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 echo "code = $&code"
 
 * idle supply current after the search
-meas tran idd_vdd avg i(vsupply) from=36u to=38u
-meas tran idd_vddd avg i(vlogic) from=36u to=38u
+meas tran idd_vdd avg i(vsupply) from=38u to=40u
+meas tran idd_vddd avg i(vlogic) from=38u to=40u
 let idd_ma = -(idd_vdd + idd_vddd)*1e3
 echo "idd_ma = $&idd_ma"
 
 * sense path at rest after DONE
-meas tran sense_rest_v avg v(xdut.xanalog.sense) from=36u to=38u
+meas tran sense_rest_v avg v(xdut.xanalog.sense) from=38u to=40u
 echo "sense_rest_v = $&sense_rest_v"
-meas tran sense_device_ua avg @n.xdut.xanalog.xcomparator.xmsense.nsg13_hv_nmos[ids] from=36u to=38u
+meas tran sense_device_ua avg @n.xdut.xanalog.xcomparator.xmsense.nsg13_hv_nmos[ids] from=38u to=40u
 let sense_rest_ua = sense_device_ua*1e6
 echo "sense_rest_ua = $&sense_rest_ua"
 

@@ -9,8 +9,8 @@ minab output devices while READY is low, through a slow VDD ramp and a slow IREF
 .param supply_end=3.0 supply_ramp=1m
 .param iref_start=20u iref_end=20u iref_delay=1u iref_ramp=100u
 
-* keep the configuration's tolerances and a step of 0.2 us, since with the ramp bench's looser ones, or
-* with reltol 1e-3 and 0.5 us, ngspice stopped on a too small timestep at READY's rise
+* keep the configuration's tolerances, since with the ramp bench's looser ones ngspice stopped on
+* a too small timestep at READY's rise
 
 * supplies, VDDD steady at its corner value
 vsupply VDD 0 pwl(0 0 {supply_ramp} {supply_end})
@@ -59,7 +59,7 @@ save v(vdd) v(vddd) v(ready) v(xdut.readya) i(vground_out) i(vload_meter) i(vcap
 
 * supply ramp
 * keep the step at 0.5 us, since with 2 us ngspice stopped on a too small timestep at READY's rise at three corners
-tran 1u 1.05m 0 0.2u
+tran 1u 1.05m 0 0.5u
 
 * M32 is the VSSO current, M31 that plus every current leaving OUT
 * READY counts as low below a tenth of VDD, so its own edge, where the clamps let go by design, is left out,
@@ -91,7 +91,7 @@ alterparam supply_ramp=10u
 alterparam iref_start=0
 alterparam iref_delay=30u
 reset
-tran 0.1u 140u 0 0.1u
+tran 0.1u 140u 0 0.5u
 
 let device_n = i(vground_out)
 let device_p = i(vground_out) + i(vload_meter) + i(vcap_meter) + i(vfeedback_meter)

@@ -31,8 +31,7 @@ save v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vground_out) i
 * leave trtol at the 1 that ngspice sets for the co-simulation, since at 3 and at 7 the run stopped on
 * a too small timestep as READY rose (supply_rise at ff_cold, 4.37 us), where no clock edge holds the step short
 
-* a 0.1 us step, since with 0.2 us ngspice stopped on a too small timestep at READY's rise at ff_cold
-tran 0.1u 78u 0 0.1u
+tran 0.1u 78u 0 0.5u
 
 * search time and code
 meas tran en_up when v(en)=0.6 rise=1
