@@ -61,8 +61,8 @@ XRBOTTOM4 DIVIDE9 VSS VSS rppd w=0.5u l=48.1u b=3
 * so READY rises between about 2.5 and 2.85 V
 XMSUPPLYLOAD SUPPLYLOW IREF VDD VDD sg13_hv_pmos w=4u l=4u ng=4
 XMSUPPLYSENSE SUPPLYLOW SUPPLYTAP VSS VSS sg13_hv_nmos w=2u l=10u ng=1
-* about 0.15 pF on the detector's output, so at 2 uA it slews at about 13 V/us and the trip spreads over
-* about 0.2 us, while a supply dip still takes READY down within about 0.1 us
+* about 0.15 pF on the detector's output, so the 2 uA load slews it at about 13 V/us and the whole circuit's
+* transients follow its trip, while READY still falls within 0.2 us of a dip of VDD to 2.0 V
 XCSUPPLYLOW SUPPLYLOW VSS cap_cmim w=10u l=10u
 
 * supply hysteresis
@@ -94,15 +94,15 @@ XMINV1N DETECTB READYNOR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * two IREF fingers (1 uA) charge about 0.6 pF, so READY rises about 1 us after the detector
 * take the hysteresis from after the delay, since taken at the detector its loop snapped on 5 fF nodes
 * and the whole circuit's power-up transients stopped on timestep there
-* the reset is a plain nmos, so READY still falls within a few ns of the detector
+* near-minimum switches, the reset nmos empties the capacitor within a few ns, so READY's fall stays prompt
 XMDELAYSOURCE DELAYSOURCE IREF VDD VDD sg13_hv_pmos w=2u l=4u ng=2
 XMDELAYCHARGE DELAY DETECTB DELAYSOURCE VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMDELAYRESET DELAY DETECTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XCDELAY DELAY VSS cap_cmim w=20u l=20u
 
-* ready, the delay's threshold
-* READY's pull-up runs from four IREF fingers (2 uA), so READY rises over about 0.1 us and the output
-* stage's followers and clamps let go gradually, while its nmos still pulls it down at once
+* ready, from the delay's threshold
+* minimum inverter, then READY's driver, whose pull-up runs from four IREF fingers (2 uA),
+* so READY rises over about 0.3 us and the followers and clamps let go gradually, while its nmos pulls it down at once
 XMINV2P READYB DELAY VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMINV2N READYB DELAY VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMREADYSOURCE READYSOURCE IREF VDD VDD sg13_hv_pmos w=4u l=4u ng=4
