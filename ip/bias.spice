@@ -89,6 +89,9 @@ XMNORN1 READYNOR SUPPLYLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMNORN2 READYNOR REFLOW VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMINV1P DETECTB READYNOR VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMINV1N DETECTB READYNOR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* READYNOR gets SUPPLYLOW's 0.15 pF, since with 5 fF a ff_cold mismatch run of the cal deck still stopped
+* on timestep as it rose through the nor's gain
+XCREADYNOR READYNOR VSS cap_cmim w=10u l=10u
 
 * ready delay
 * two IREF fingers (1 uA) charge about 0.6 pF, so READY rises about 1 us after the detector
@@ -111,7 +114,6 @@ XMINV3N READY READYB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * wire load estimate
 CWREFLOW REFLOW VSS 5f
-CWREADYNOR READYNOR VSS 5f
 CWREADYB READYB VSS 5f
 CWDETECTB DETECTB VSS 5f
 CWDELAYSOURCE DELAYSOURCE VSS 5f
