@@ -23,3 +23,5 @@ The failures fall in two kinds. Those in the first microseconds, and those of th
 The whole run with those loads and chgtol 1e-14 still stopped in the cal bench at ff_cold (samples 2, 3 and 9, near 3.65 µs), and the ac bench's operating point failed at tt, where gmin stepping, source stepping and ngspice's plain transient fallback all stopped. On the cal run of sample 3 at ff_cold, by hand, 50 fF on READYB passed, as did removing both hysteresis switches and tying the followers' cascode gates to the rails, while the run as it stood stopped at 3.667 µs. With 50 fF on READYB the two other cal runs, both partial-bias runs, both supply-move runs, the top run at ff_cold and the cal run of sample 4 all passed. The next whole run then stopped in none of its 50 cal runs, but in the top bench at ff_cold (0.550 ms), the thd bench at ss_cold (0.550 ms), the swing bench at ff_cold (0.550 ms) and the partial-bias bench at ff_cold (0.846 ms), the last two with trouble at REF. Rerun by hand, the top run passed with a largest step of 0.5 µs and not with itl4 at 40, the swing run with 0.5 or 0.25 µs, the thd run with 0.25 µs, and the partial-bias run with reltol 1e-4 or a 0.2 µs step, and with both.
 
 The circuit now keeps the cut in the drain of the second stage with 10 fF on RUN, gives 5 fF wire loads to the detector's internal nodes (SUPPLYTAP, SUPPLYHYST, REFHYST, NORSERIES) and to the READY shifter's PULLUP and INLOGIC, as its other nodes already had, and 50 fF to READYB. The long decks keep chgtol at the default of 1e-14, since 1e-13 C is what 1 V moves on 100 fF, so at that tolerance the step control hardly sees the edges of the small nodes, the swing and top decks keep the configuration's reltol of 1e-4 with a largest step of 0.5 µs, the thd deck a step of 0.25 µs, and the partial-bias deck the configuration's tolerances with a step of 0.2 µs. The small-signal benches take their operating point from ngspice's transient operating point with a 20 µs ramp of the sources held to 60 µs (optran), which at tt gave the same gain, 105.7 dB, and unity-gain frequency, 921 kHz, as a run that tried gmin and source stepping first and then ramped, and the supply bench 882.8 against 883.0 µA. The README's results come from the whole run of these changes.
+
+READYB's 50 fF and the hysteresis loop it slowed have since given way to a delay of READY's rise, with the detector's SUPPLYLOW and READYNOR on about 0.15 pF each (see the note on READY's detector at power-up).
