@@ -41,7 +41,7 @@ CLK, EN -> [minab_trim, VDDD] -> CODE[4:0] -> [level_shift] -> K array of EA_N
 |---|---|---|---|
 | input_stage | ip/input_stage.spice | PMOS pair 200/2 a side on a 40 µA tail, NMOS mirror, NMOS common source of 150 µA, 21 pF C_D with an rppd nulling resistor | 167.0 |
 | output_stage | ip/output_stage.spice, layout/output_stage.py | EA_N with the K array, EA_P, M31, M32, M32S, stack feeds cascoded from rail-referred diodes, followers cut by READY, Miller capacitors with MOS nulling resistors, READY clamp | 561.1, of which 379.3 in M31 and M32 |
-| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector with hysteresis on the supply and on IREF | 139.7 |
+| bias | ip/bias.spice | cascoded IREF diode and comparison copy, tail copies, NMOS diode and sinks, READY detector with hysteresis on the supply and on IREF, and a delay of READY's rise (1 µA into 0.6 pF) | 139.7 |
 | comparator | ip/comparator.spice | sense switch in M32S's drain, continuous time, two stages and an inverter, second stage cut and held while READY is low, bias branch, tail and second stage cut while SENSEON is low | 14.6 |
 | level_shift | ip/level_shift.spice | six up shifters with true and complement outputs (the code bits, and DONE for SENSEON), a down shifter for CMP and one for READY that stays low without VDD | below 0.001 |
 | feedback | ip/feedback.spice | Rin and Rf, 5 kΩ rppd each | none |
@@ -68,7 +68,7 @@ ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim 
 | DONE | output | VDDD | high once the trim code is frozen, which also rests the sense path |
 | CODE[4:0] | output | VDDD | trim code, for test |
 
-READY rises once the IREF copy is present and VDD is above a threshold of 2.48 V (ff_hot) to 2.83 V (ss_cold), 2.66 V at tt, and its detector has hysteresis. It falls again 0.27 to 0.34 V lower, at 2.21 to 2.50 V, or at about half the IREF at which it rose (bias bench, `signoff sim` at each corner, schematic). While READY is low the followers' cascodes cut both followers from their supply, weak clamps hold both output devices off, and the comparator's second stage is cut from VSS and held at VDD. With IREF missing or only partly present, or VDD below the threshold, neither output device then carries more than 10 µA and DONE stays low. The READY that reaches the logic is low whenever VDD is below the threshold and VDDD is present. Rising EN starts the search once READY has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 30 to 31 µs after EN when READY is already high.
+READY rises once the IREF copy is present and VDD is above a threshold of 2.50 V (ff_hot) to 2.85 V (ss_cold), 2.68 V at tt, and its detector has hysteresis. It falls again 0.29 to 0.37 V lower, at 2.20 to 2.49 V, or at about half the IREF at which it rose (bias bench, `signoff sim` at each corner, schematic). Its rise is delayed by about 1 µs, a 1 µA copy of IREF charging 0.6 pF, and takes about 0.3 µs, so the clamps never let go in the bias's own settling and the power-up is a smooth event for the simulator, while its fall follows the detector within nanoseconds. While READY is low the followers' cascodes cut both followers from their supply, weak clamps hold both output devices off, and the comparator's second stage is cut from VSS and held at VDD. With IREF missing or only partly present, or VDD below the threshold, neither output device then carries more than 10 µA and DONE stays low. The READY that reaches the logic is low whenever VDD is below the threshold and VDDD is present. Rising EN starts the search once READY has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 29 µs after EN when READY is already high (a whole-circuit run at tt with EN raised again after DONE, ngspice on the cal deck, extracted), and 31 to 33 µs after an EN raised during a 5 µs supply ramp (cal bench).
 
 Once DONE is high nothing reads CMP until EN starts a new search, so the sense path rests. SENSEON, the complement of DONE up-shifted to VDD beside the code bits, opens an NMOS switch in series with M32S's drain and cuts the comparator's bias branch, tail and second stage, whose output is then held low as READY low holds it. M32S's drain falls to VSS and carries nothing, and SENSE rises to VDD through the comparison copy, whose current falls to leakage. While the path runs, the switch drops at most 9 mV at 20 µA with SENSE at REF (comparator bench, `signoff sim` at each corner, schematic). Without the rest, M32 passes its idle current near every zero crossing of the load current, so SENSE swung from rail to rail and the comparator flipped at the signal's harmonics, which is where the long transients stopped on a too small timestep. Every reading of M32 is VSSO's current with nothing taken off, since M32S returns to VSS. EN low drops DONE at once and the path runs again, and the 8-cycle wait covers SENSE's settling before the first decision of the new search.
 

@@ -89,8 +89,8 @@ Figures marked extracted come from the clean-clone CI run of commit 79929ac (`si
 | Supply current | after calibration, VDD and VDDD | | 0.909 | | mA | extracted |
 | VDD current with IREF missing | EN high, over the last of 10 ms | 0.0027 | 0.0033 | 0.0041 | mA | extracted |
 | Output-device current while READY is low | 1 ms VDD ramp, then a 100 µs IREF ramp at 3.6 V | 2.8 | 3.9 | 5.9 | µA | extracted |
-| READY threshold, rising VDD | IREF present | 2.48 | 2.66 | 2.83 | V | schematic |
-| READY threshold, falling VDD | IREF present | 2.21 | 2.36 | 2.50 | V | schematic |
+| READY threshold, rising VDD | IREF present | 2.50 | 2.68 | 2.85 | V | schematic |
+| READY threshold, falling VDD | IREF present | 2.20 | 2.35 | 2.49 | V | schematic |
 | Output-stage loop margin | worst of idle and ±3.3 mA | 50.8 | 59.8 | 63.3 | ° | extracted |
 | Model unity-gain frequency against the transistors | | 0.44 | 0.44 | 5.10 | % | model |
 | Trim logic setup slack | 1 MHz, 5% derate, worst of slow and fast | 799.2 | | | ns | flow |
@@ -112,6 +112,6 @@ The loop gain is from the ac bench at each corner with the output stage extracte
 
 ## Power-up
 
-Raise EN only once VDD has reached 3.0 V. IREF may arrive before or after EN. The search waits for READY, which rises once the IREF copy is present and VDD is above 2.48 to 2.83 V over the corners, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 30 to 31 µs after EN when READY is already high. READY falls again 0.27 to 0.34 V below the threshold at which it rose, or at about half its IREF. While READY is low the followers of both output devices lose their supply, so through a slow ramp of VDD or of IREF neither output device carries more than 10 µA, and with IREF missing VDD draws at most 0.1 mA once settled. The READY that the logic sees stays low whenever VDD is below the threshold and VDDD is present. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds, and the current-sense path rests: the sense device's drain is switched off the comparison node and the comparator is cut, so neither draws current nor follows the signal. A READY dip after DONE leaves the code and DONE alone. EN low resets the code to 16 and DONE low at once, without a clock, and the sense path runs again for the next search.
+Raise EN only once VDD has reached 3.0 V. IREF may arrive before or after EN. The search waits for READY, which rises about 1 µs after the IREF copy is present and VDD is above 2.50 to 2.85 V over the corners, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 29 µs after EN when READY is already high. READY falls again 0.29 to 0.37 V below the threshold at which it rose, or at about half its IREF, within nanoseconds. While READY is low the followers of both output devices lose their supply, so through a slow ramp of VDD or of IREF neither output device carries more than 10 µA, and with IREF missing VDD draws at most 0.1 mA once settled. The READY that the logic sees stays low whenever VDD is below the threshold and VDDD is present. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds, and the current-sense path rests: the sense device's drain is switched off the comparison node and the comparator is cut, so neither draws current nor follows the signal. A READY dip after DONE leaves the code and DONE alone. EN low resets the code to 16 and DONE low at once, without a clock, and the sense path runs again for the next search.
 
 A power-down pin with a defined wake-up is not yet part of MINAB.
