@@ -201,3 +201,65 @@ Cases T2 to T5, T14 to T16, H2 and H3 come from the third round of the MINAB pla
      - The supply term reads 2.57 to 3.68% in the stage bench, over its share and listed in signoff/pending, while iq_calibrated_mismatch reads 388.4 to 412.7 uA over the five corners, extracted. The wiring term comes with the drawn core's current paths, later work.
 
 The same work met further design failures, each in a note: the comparator's hold against its second stage, the followers while READY is low, READY chattering and READY without VDD, the supply after the trim and the supply moving after it, the timestep failures of the whole circuit's transients and the offset bench's operating point.
+
+Fourth round
+------------
+
+Cases Q1 to Q9 come from the fourth round of the MINAB plan review, which read the plan's sense path after the trim and its benches that reach their state against the circuit, after the sign-off of the rows where a chip sees them had become slow and brittle. Figures marked extracted come from ``signoff run signoff/minab.toml`` in the clean-clone CI run named in the README, with the output stage extracted from its layout and the other blocks from their schematics, and figures of single benches from ``signoff sim`` as named. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, present figure
+   * - Q1
+     - The swing deck at ff_cold with reltol 1e-3 and a 1 us step stopped on a too small timestep at 1.55 ms, where M32 passes its idle current, SENSE swings from rail to rail and the comparator flips. CI's deck avoided it only at reltol 1e-4 and 0.5 us, 491 s a corner.
+     - every deck change risked a failed CI run
+     - Once DONE is high, SENSEON opens a switch in M32S's drain and cuts the comparator's bias branch, tail and second stage, with its output held low. SENSE then rests at VDD and M32S carries nothing.
+     - The top, thd and swing decks run at reltol 1e-3 with a 1 us largest step at every corner. The cal bench prints SENSE's level and the switch's current after DONE, SENSE at VDD and 0.3 pA (ss_cold) to 2.5 nA (ff_hot) at every corner, extracted.
+   * - Q2
+     - With C_D at a quarter the loop oscillated through the supply ramp from which the ac bench took its operating point, the ramp stopped at ff_cold and phase_margin gave no value there, so the planted fault was not caught.
+     - a gate lost
+     - The small-signal benches take their operating point from Newton at the resting equilibrium, with every block's nodes and latches started at their states (see the note on the Newton operating point).
+     - In the CI run the fault fails phase_margin with a value at every corner, 44.6 deg at tt, 51.2 at ss_cold, 52.7 at ss_hot, 31.4 at ff_cold and 36.9 at ff_hot, extracted, and all five planted faults are caught.
+   * - Q3
+     - CI took 40.7 minutes on 8 cores against 30, with 13,350 s of simulation in the rows, the cal deck 5291 s of it over 55 runs and the swing deck 491 s a corner.
+     - CI over its aim, power-down's benches would not fit
+     - The signal decks run at reltol 1e-3 with a 1 us largest step once the sense path rests, the cal, dip, ramp and supply-move decks end a few microseconds after their latest DONE, and the small-signal benches take a Newton operating point in seconds. The decks that co-simulate the logic stay at the trtol of 1 that ngspice sets for them, since at 7 nine of the cal deck's 55 runs stopped (see the note on the truncation tolerance under the co-simulation).
+     - The clean-clone CI run of commit 3d61ce9 took 24.2 minutes with 9,730 s of simulation in the rows, cal 4781 s over 55 runs and swing 1123 s, no deck above 250 s at one corner, recorded per bench in the README.
+   * - Q4
+     - .ci/run never printed signoff/pending, and signoff prints only the rows that it judges, so power_down, ci_time and iq_supply_change appeared in no CI log.
+     - an open item unseen
+     - .ci/run prints the open items of signoff/pending at its end, whatever the verdict.
+     - the CI log's last lines.
+   * - Q5
+     - The psrr_vss bench converged only by ngspice's transient fallback, which signoff notes as a node that may float.
+     - a figure on an undefined state
+     - The same Newton start as the other small-signal benches, with VSS and VSSO moved as one.
+     - psrr_vss with no fallback note, 57.0 to 62.7 dB over the five corners, extracted, listed in signoff/pending as the stretch row it is.
+   * - Q6
+     - A reading of M32 that takes the sense share off VSSO reads a true 400 uA as about 381 uA once M32S rests after DONE, if the drawn core returns M32S through VSSO.
+     - a false failure or pass of iq_calibrated
+     - M32S returns to VSS in the drawn core, so VSSO carries M32 alone, and every reading takes VSSO's current with nothing removed.
+     - the cal, ramp, dip and supply-move benches read i(VSSO) for M32 as it stands.
+   * - Q7
+     - A first draft let a READY dip after DONE drop DONE, while a sleep relies on a frozen code kept through a dip, and would then need a 30 us search with the clock perhaps stopped.
+     - blocks the wake-up rows
+     - DONE falls on EN low alone, and a READY dip restarts only a search in progress, as the logic already did.
+     - The logic bench checks a READY dip after DONE and EN low then high after DONE, 148 checks with no failure in the CI run. A copy of the logic whose dip also drops DONE failed two of them (Icarus, by hand). A whole-circuit run at tt with EN low at 38 us and high at 40 us dropped DONE at once and searched again to the same code 13 and 409.0 uA, DONE 29 us after EN, with SENSE back at rest (ngspice on the cal deck of signoff sim, extracted).
+   * - Q8
+     - A wake bench that starts asleep with VA at a rail by .ic has no trimmed code, and code 16 gives 360 to 383 uA over the corners, outside 368 to 432 uA, while one that trims first has VA defined when it sleeps.
+     - blocks wake_time
+     - Belongs to power-down, which is later work: the whole circuit trims, sleeps and wakes for the time, and the analog circuit at code 16 starts asleep with VA at each rail for the excursion.
+     - power_down in signoff/pending.
+   * - Q9
+     - The first draft counted M32S's 20 uA and the copy's 19.8 uA apart, though they are one branch, and cut only the comparator's tail and second stage.
+     - misstated saving
+     - The comparator's bias branch is cut too, and the saving is that of one branch and the comparator.
+     - The supply bench reads 33.3 to 39.1 uA less with DONE high than with DONE low over the five corners (signoff sim, extracted), and supply_current reads 0.875 mA at tt, extracted, against 0.909 mA before.
+
+The same work met further design failures, each in a note: the sense path running after the trim, the Newton operating point of the small-signal benches and of the ac bench with the sense path at rest, the truncation tolerance under the co-simulation, the unbiased supply current printed in mA, the swing run in clipping, and READY's detector at power-up, whose regenerative trip on 5 fF nodes stopped the supply-fall run at tt and cal runs at ff_cold once the sense path rested. That detector now has 0.15 pF on SUPPLYLOW and READYNOR and a rise of READY delayed by about 1 us through a bias current into a capacitor, with the supply hysteresis taken after the delay, and the supply-move, partial-bias and cal decks run at a 0.5 us largest step. The 100-sample mismatch records of the cal bench are not made yet.

@@ -113,39 +113,39 @@ The flow stops before its lvs target, which fails as installed, and says so. `ma
 
 ## Results
 
-Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 79929ac, at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 3d61ce9, at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Closed-loop gain error, 2 Vpp at 1 kHz after calibration (%) | ≤ 1 | 0.0012 | 0.0012 | 0.0018 | 0.0010 | 0.0014 |
-| Phase margin of the application loop (°) | ≥ 50 | 77.4 | 79.3 | 77.1 | 71.5 | 71.7 |
+| Phase margin of the application loop (°) | ≥ 50 | 77.5 | 79.6 | 77.6 | 76.6 | 75.0 |
 | Open-loop DC gain (dB) | ≥ 70 | 105.7 | 106.4 | 103.5 | 107.1 | 104.3 |
-| Quiescent current after calibration, worse device (µA) | 368 to 432 | 409.1 | 405.9 | 400.3 | 410.7 | 399.5 |
+| Quiescent current after calibration, worse device (µA) | 368 to 432 | 409.0 | 405.9 | 400.3 | 410.7 | 399.5 |
 | Same, 10 mismatch samples, least to greatest (µA) | 368 to 432 | 388.4 to 412.5 | 392.7 to 411.9 | 390.6 to 410.9 | 389.2 to 411.5 | 390.9 to 412.7 |
-| Calibration time from EN (µs) | ≤ 40 | 31.0 | 31.0 | 31.0 | 30.0 | 30.0 |
-| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -94.6 | -93.6 | -95.2 | -96.2 | -96.1 |
+| Calibration time from EN raised during a 5 µs supply ramp (µs) | ≤ 40 | 32.0 | 33.0 | 33.0 | 31.0 | 31.0 |
+| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -94.6 | -93.7 | -95.3 | -95.2 | -96.0 |
 | Swing at -40 dBc, 1 kHz, VDD 3.0 V (Vpp) | ≥ 2.0 | 2.49 | 2.59 | 2.20 | 2.59 | 2.29 |
 | Output noise at 10 kHz (nV/√Hz) | ≤ 60 | 36.4 | 31.0 | 46.9 | 29.2 | 44.5 |
-| Supply current after calibration (mA) | ≤ 1.6 | 0.909 | | | | |
+| Supply current after calibration (mA) | ≤ 1.6 | 0.875 | | | | |
 | Phase margin of the output-stage loops, worst of idle and ±3.3 mA (°) | ≥ 45 | 59.8 | 53.0 | 63.1 | 50.8 | 63.3 |
 | VDD current with IREF missing, over the last of 10 ms (mA) | ≤ 0.1 | 0.0033 | 0.0028 | 0.0027 | 0.0041 | 0.0040 |
-| Unity-gain frequency of the model against the transistors (%) | ≤ 15 | 0.44 | 0.86 | 1.14 | 5.10 | 4.38 |
+| Unity-gain frequency of the model against the transistors (%) | ≤ 15 | 0.86 | 0.16 | 0.52 | 2.20 | 2.03 |
 | Quiescent current trimmed at VDD 3.0 V and read at 3.6 V (µA) | 368 to 432 | 415.4 | 421.2 | 411.6 | 420.9 | 410.0 |
 | Quiescent current trimmed at VDD 3.6 V and read at 3.0 V (µA) | 368 to 432 | 392.0 | 385.9 | 389.8 | 396.3 | 389.1 |
-| Larger of M31's and M32's currents while READY is low, slow VDD and IREF ramps (µA) | ≤ 10 | 3.9 | 5.2 | 3.4 | 5.9 | 2.8 |
+| Larger of M31's and M32's currents while READY is low, slow VDD and IREF ramps (µA) | ≤ 10 | 3.1 | 3.3 | 2.9 | 2.8 | 2.4 |
 | Runs with READY high on VDDD while VDD is below 2.4 V | 0 | 0 | 0 | 0 | 0 | 0 |
-| Quiescent current at the start code, before the search (µA) | printed | 379.1 | 367.3 | 370.4 | 391.1 | 389.7 |
+| Quiescent current at the start code, before the search (µA) | printed | 379.1 | 367.3 | 370.4 | 391.1 | 389.6 |
 | Pre-trim spread over 10 mismatch samples (sigma over mean, %) | printed | 5.3 | 5.9 | 4.3 | 6.0 | 4.5 |
-| PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 104.7 | 106.4 | 103.4 | 104.1 | 99.8 |
+| PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 104.3 | 106.0 | 102.7 | 103.6 | 99.2 |
 | PSRR from VSS at 1 kHz (dB) | ≥ 70, stretch | 60.0 | 60.5 | 57.0 | 62.7 | 59.2 |
 
-Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 12 to 18 at tt, 10 to 17 at ss_cold, 12 to 16 at ss_hot, 13 to 20 at ff_cold and 13 to 18 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.3 µs after READY returns. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
+Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 12 to 18 at tt, 10 to 17 at ss_cold, 12 to 16 at ss_hot, 13 to 20 at ff_cold and 13 to 18 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. After DONE the cal bench reads SENSE at VDD at every corner and 0.3 pA (ss_cold) to 2.5 nA (ff_hot) through the sense switch, so the sense path rests. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.9 µs after READY returns. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
 
-The transistors' loop crosses unity gain at 0.63 MHz (ss_hot) to 1.31 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 143 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners. In that run the small-signal benches (ac, noise, psrr and psrr_vss) took their operating point from a supply ramp, which the sign-off noted as a transient fallback. They now take it from Newton, and their `signoff sim` runs at commit de0fd63, extracted, read 103.5 to 107.1 dB of gain, 75.0 to 79.6° of phase margin, 29.2 to 46.9 nV/√Hz, 99.2 to 106.0 dB of rejection from VDD and 57.0 to 62.7 dB from VSS.
+The transistors' loop crosses unity gain at 0.64 MHz (ss_hot) to 1.27 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 148 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners. The small-signal benches (ac, noise, psrr, psrr_vss and offset) take their operating point from Newton at the resting equilibrium, and no run of the sign-off fell back to ngspice's transient operating point. The five planted faults are all caught, the C_D fault with a phase margin at every corner.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best. The rows left there are the project's own. power_down names the power-down pin of the specification's later work, psrr_vss the stretch row on VSS rejection, which the sign-off prints as missed, and iq_supply_change the trim budget's term for the supply, which the stage bench reads above its 1%. The planted fault on C_D has no row any more, since with the operating point from Newton its ac run reads a phase margin at every corner, 44.6° at tt, 31.4° at ff_cold and 36.9° at ff_hot (`signoff sim` on a patched copy at commit de0fd63, extracted).
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best, and .ci/run prints the list at its end whatever the verdict. The rows there are the project's own: power_down names the power-down pin of the specification's later work, psrr_vss the stretch row on VSS rejection, which the sign-off prints as missed, and iq_supply_change the trim budget's term for the supply, which the stage bench reads above its 1%.
 
 | Command | What it does |
 |---|---|
@@ -159,7 +159,29 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout and calls `make test`. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 79929ac) took 43.5 minutes, over the specification's aim of 30, and ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for minab, whose C_D fault was not counted as caught. Of that, the specification's rows took 2052 s, the five planted faults 481 s and the drawn core's rows 69 s. The run of commit 74bfe20, with that fault listed in signoff/pending, took 41.2 minutes (1853 s of rows, 487 s of faults, 118 s of the drawn core's rows), gave the same figures and ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for minab with exit 0. Since the sense path rests after DONE, the signal decks run at reltol 1e-3 with a 1 µs largest step, and the top, thd, swing, dip, noref and ramp decks at ngspice's own trtol of 7, which ngspice otherwise lowers to 1 for the co-simulation. Single-threaded runs of `signoff sim` at each corner (commit 66727db with these decks, output stage extracted) take 61 to 104 s a cal run, 50 to 66 s a top run and 43 to 58 s a thd run, and swing is the longest deck at 148 to 184 s a corner. Summed over the rows, with the small-signal benches and the model timed at tt alone and counted five times, that is about 8,800 s of simulation against the budget of 10,800 s. No clean-clone run has timed these decks yet, so the CI time stays listed in signoff/pending. In the same runs the supply_fall bench at tt and the cal bench at ff_cold in its mismatch samples 1, 3 and 8 stop on a too small timestep as the supply detector trips at power-up, so those rows give no value there (see the note on power-up runs stopping at the supply detector's trip). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout, calls `make test` and prints the open items of signoff/pending. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 3d61ce9) took 24.2 minutes and ended SIGNOFF PASS for both the drawn core and minab. Of that, the drawn core's configuration took 86 s of wall time, the specification's and the project's rows 1254 s and the five planted faults 112 s. The rows simulated 9,730 s in all, against a budget of 10,800 s, and the flow ran 86 s. No deck took more than 250 s at one corner.
+
+| Bench | Runs | Simulation (s) | Longest run (s) |
+|---|---|---|---|
+| cal | 55 | 4781 | 106 |
+| swing | 5 | 1123 | 250 |
+| top | 5 | 575 | 132 |
+| thd | 5 | 554 | 124 |
+| model | 5 | 530 | 132 |
+| supply_fall | 5 | 422 | 98 |
+| noref | 5 | 409 | 92 |
+| supply_rise | 5 | 409 | 91 |
+| loop | 5 | 349 | 78 |
+| partial_bias | 5 | 263 | 63 |
+| dip | 1 | 121 | 121 |
+| ramp | 1 | 93 | 93 |
+| offset | 10 | 28 | 4 |
+| ac | 5 | 27 | 12 |
+| noise | 5 | 17 | 7 |
+| psrr | 5 | 17 | 7 |
+| psrr_vss | 5 | 14 | 5 |
+
+Each figure is the time from a run folder's netlist to its log's last write, single-threaded, with up to eight runs at once. The decks that co-simulate the trim logic run at the trtol of 1 that ngspice sets for an XSPICE device, which costs about twice the timepoints at each clock edge, since at 7 nine of the cal deck's 55 runs stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation). The earlier runs took 43.5 minutes (commit 79929ac) and 41.2 minutes (commit 74bfe20). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 

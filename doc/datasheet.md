@@ -62,41 +62,41 @@ where the follower runs at M10's density, at code 13. With 22 µA in each load t
 
 ## Characteristics
 
-Figures marked extracted come from the clean-clone CI run of commit 79929ac (`signoff run signoff/minab.toml`) with the output stage simulated from its extracted layout and the other blocks from their schematics. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
+Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`signoff run signoff/minab.toml`) with the output stage simulated from its extracted layout and the other blocks from their schematics. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Closed-loop gain error | 2 Vpp at 1 kHz | 0.0010 | 0.0012 | 0.0018 | % | extracted |
-| Loop unity-gain frequency | | 0.63 | 0.92 | 1.31 | MHz | extracted |
-| Phase margin | | 71.5 | 77.4 | 79.3 | ° | extracted |
+| Loop unity-gain frequency | | 0.64 | 0.92 | 1.27 | MHz | extracted |
+| Phase margin | | 75.0 | 77.5 | 79.6 | ° | extracted |
 | Open-loop DC gain | | 103.5 | 105.7 | 107.1 | dB | extracted |
-| THD | 1.6 Vpp at 5 kHz, VDD 3.0 V | -96.2 | -94.6 | -93.6 | dBc | extracted |
+| THD | 1.6 Vpp at 5 kHz, VDD 3.0 V | -96.0 | -94.6 | -93.7 | dBc | extracted |
 | Output swing | THD -40 dBc at 1 kHz, VDD 3.0 V | 2.20 | 2.49 | 2.59 | Vpp | extracted |
 | Output swing | THD -40 dBc at 5 kHz, VDD 3.0 V | 2.2 | 2.5 | 2.6 | Vpp | model |
 | Output noise | 10 kHz | 29.2 | 36.4 | 46.9 | nV/√Hz | extracted |
-| PSRR from VDD | 1 kHz | 99.8 | 104.7 | 106.4 | dB | extracted |
+| PSRR from VDD | 1 kHz | 99.2 | 104.3 | 106.0 | dB | extracted |
 | PSRR from VSS | 1 kHz, VSS and VSSO moved together | 57.0 | 60.0 | 62.7 | dB | extracted |
 | Input offset, sigma | 10 mismatch samples | | 0.30 | | mV | extracted |
-| Quiescent current of the output devices | after calibration, worse device | 399.5 | 409.1 | 410.7 | µA | extracted |
+| Quiescent current of the output devices | after calibration, worse device | 399.5 | 409.0 | 410.7 | µA | extracted |
 | Quiescent current with mismatch | 10 samples at each corner | 388.4 | | 412.7 | µA | extracted |
 | Quiescent current after the supply moves | trimmed at one end of 3.0 to 3.6 V, read at the other | 385.9 | | 421.2 | µA | extracted |
 | Change of quiescent current with the supply | fixed code 16, 3.0 to 3.6 V | 2.57 | 3.16 | 3.68 | % | stage bench |
 | Quiescent current before calibration | code 16 | 367.3 | 379.1 | 391.1 | µA | extracted |
 | Pre-trim spread, sigma over mean | 10 samples at each corner | 4.3 | 5.3 | 6.0 | % | extracted |
 | Current law error | code 13 against 20 · (2·I6 − I9) | 8.3 | 11.8 | 14.8 | % | stage bench |
-| Trim range | start current at code 16 that the search brings into 368 to 432 µA at every corner | 243 | | 614 | µA | model |
-| Calibration time | EN to DONE, EN raised during a 5 µs supply ramp | 30.0 | 31.0 | 31.0 | µs | extracted |
-| Supply current | after calibration, VDD and VDDD | | 0.909 | | mA | extracted |
+| Trim range | start current at code 16 that the search brings into 368 to 432 µA at every corner | 240 | | 622 | µA | model |
+| Calibration time | EN to DONE, EN raised during a 5 µs supply ramp | 31.0 | 32.0 | 33.0 | µs | extracted |
+| Supply current | after calibration, VDD and VDDD, sense path at rest | | 0.875 | | mA | extracted |
 | VDD current with IREF missing | EN high, over the last of 10 ms | 0.0027 | 0.0033 | 0.0041 | mA | extracted |
-| Output-device current while READY is low | 1 ms VDD ramp, then a 100 µs IREF ramp at 3.6 V | 2.8 | 3.9 | 5.9 | µA | extracted |
+| Output-device current while READY is low | 1 ms VDD ramp, then a 100 µs IREF ramp at 3.6 V | 2.4 | 3.1 | 3.3 | µA | extracted |
 | READY threshold, rising VDD | IREF present | 2.50 | 2.68 | 2.85 | V | schematic |
 | READY threshold, falling VDD | IREF present | 2.20 | 2.35 | 2.49 | V | schematic |
 | Output-stage loop margin | worst of idle and ±3.3 mA | 50.8 | 59.8 | 63.3 | ° | extracted |
-| Model unity-gain frequency against the transistors | | 0.44 | 0.44 | 5.10 | % | model |
+| Model unity-gain frequency against the transistors | | 0.16 | 0.86 | 2.20 | % | model |
 | Trim logic setup slack | 1 MHz, 5% derate, worst of slow and fast | 799.2 | | | ns | flow |
 | Trim logic hold slack | 1 MHz, 5% derate, worst of slow and fast | 0.116 | | | ns | flow |
 
-At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the trim then ends on 405.9 µA 29.3 µs after READY returns. The READY thresholds come from the bias bench (`signoff sim` at each corner), on the schematic.
+At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the trim then ends on 405.9 µA 29.9 µs after READY returns. The READY thresholds come from the bias bench (`signoff sim` at each corner), on the schematic.
 
 ## Curves
 

@@ -15,5 +15,6 @@ SENSEON, the complement of DONE up-shifted to VDD by a sixth up shifter beside t
 | the same deck by hand with EN low at 38 µs and high at 40 µs | DONE fell at once, the search ran again to code 13 and 409.0 µA, DONE 29 µs after EN, SENSE back at VDD |
 | supply bench at each corner (`signoff sim`, extracted) | 33.3 to 39.1 µA less with DONE high than with DONE low |
 | swing at every corner, reltol 1e-3, a 1 µs largest step and trtol 7 (`signoff sim`, extracted) | ran its 12 ms through in 148 to 184 s, 2.49, 2.59, 2.20, 2.59 and 2.29 Vpp as before |
+| top, thd and swing at every corner, reltol 1e-3, a 1 µs largest step and trtol 1, with READY's rise delayed (clean-clone CI run of commit 3d61ce9) | every run through, swing 2.49, 2.59, 2.20, 2.59 and 2.29 Vpp, the longest swing run 250 s |
 
 The power-up, before any DONE, is not changed by this: the runs that stop there are in the note on power-up runs stopping at the supply detector's trip.
