@@ -192,7 +192,7 @@ Each figure is the time from a run folder's netlist to its log's last write, sin
 | rtl/ | the trim logic and its d_cosim wrapper |
 | model/ | the real-number model, its unity-gain, THD and trim benches, the model bench and the script behind the model records |
 | flow/ | the flow configuration, constraints and script of the trim logic, and its timing report |
-| benches/ | ngspice decks, one a bench, the two fixtures they share, the model's block decks in benches/model/, and the logic bench and reset test |
+| benches/ | ngspice decks, one a bench, the fixtures they share (the Newton start of the small-signal benches among them), the model's block decks in benches/model/, and the logic bench and reset test |
 | meas/ | THD and quiescent-current measurements used by the benches, and the two kit rules measured on the layout |
 | tests/ | pytest tests of meas/ and of the model bench, their inputs in tests/cases/ (the layout tests draw theirs at run time), and planted faults in tests/faults/ |
 | signoff/ | the configurations (minab.toml, output_stage.toml for the drawn core, crossings.toml outside CI), the copy of the specification's limits and the pending list |
