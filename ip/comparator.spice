@@ -14,8 +14,8 @@ XMLOAD SECOND DIODE VDD VDD sg13_hv_pmos w=4u l=2u ng=2
 * bias branch cut while SENSEON is low
 * the series switch runs as a cascode of the bias block's sink, whose drain it holds a VGS below VDD
 * the pull-up then turns the diode, the tail and the second stage's load off
-XMBIASRUN DIODE SENSEON BIAS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMBIASREST DIODE SENSEON VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMBIASRUN DIODE SENSEON BIAS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ short, so 10 uA leaves the sink's drain well above its saturation voltage
+XMBIASREST DIODE SENSEON VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ minimum, it holds a node that carries only leakage
 
 * input pair
 * 20 um2 a side (1 mV of VT sigma) against 50 mV of signal, with only about 60 fF on SENSE
@@ -39,12 +39,12 @@ XMSECOND RUN FIRST VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 * 4 um at 0.45 um drops 1.4 mV at 4 uA, which the second stage's gain makes small
 * a second cut in series under SENSEON rests the stage once the trim code is frozen
 XMRUN SECOND READY RUNSENSE VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XMRUNSENSE RUNSENSE SENSEON RUN VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMRUNSENSE RUNSENSE SENSEON RUN VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ as XMRUN, 1.4 mV more at 4 uA
 
 * hold while the bias is missing
 * pull SECOND to VDD while READY is low, or it floats near mid-supply and the inverter draws 80 uA at ff_hot
 XMHOLD SECOND READY VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMHOLDSENSE SECOND SENSEON VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMHOLDSENSE SECOND SENSEON VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ as XMHOLD, it meets no opposing device once the stage is cut
 
 * output inverter
 * pmos twice the nmos for a mid-supply threshold, small because it drives one shifter gate

@@ -10,7 +10,7 @@ SENSEON, the complement of DONE up-shifted to VDD by a sixth up shifter beside t
 
 | Run | Result |
 |---|---|
-| comparator bench at each corner (`signoff sim`, schematic) | the switch drops 2.2 to 9.0 mV at 20 µA with SENSE at REF, the comparator at rest draws below 1 nA, its output stays low |
+| comparator bench at each corner (`signoff sim`, schematic) | the switch drops 2.5 (ff_cold) to 9.0 mV (ss_hot) at 20 µA with SENSE at REF, the comparator at rest draws below 1 nA, its output stays low |
 | cal bench at tt (`signoff sim`, output stage extracted) | SENSE at 3.30 V and 1.6 pA through the switch after DONE, code 13 and 409.0 µA as before, 0.875 mA of supply against 0.909 mA |
 | the same deck by hand with EN low at 38 µs and high at 40 µs | DONE fell at once, the search ran again to code 13 and 409.0 µA, DONE 29 µs after EN, SENSE back at VDD |
 | supply bench at each corner (`signoff sim`, extracted) | 33.3 to 39.1 µA less with DONE high than with DONE low |
