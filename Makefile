@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout picture top test pytest signoff sim crossings model-thd model-trim plots flow clean
+.PHONY: all rtl layout picture top test pytest signoff sim crossings mismatch model-thd model-trim plots flow clean
 
 all: rtl layout
 
@@ -41,6 +41,11 @@ sim: rtl layout
 # the block benches at the crossings of the specification's ranges, outside CI
 crossings: rtl
 	signoff run signoff/crossings.toml
+
+# the cal bench at 100 fixed-seed mismatch samples at the two cold corners, outside CI
+mismatch: rtl layout
+	signoff sim $(CONFIG) cal --corner ss_cold --samples 100 --out build/mismatch/ss_cold
+	signoff sim $(CONFIG) cal --corner ff_cold --samples 100 --out build/mismatch/ff_cold
 
 # records made on the model, outside CI, which rewrite doc/model-*.md and the datasheet's curves
 model-thd: rtl layout

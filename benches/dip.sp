@@ -25,7 +25,7 @@ save v(en) v(done) v(xdut.ready) i(vground_out) i(vload) i(vsource)
 
 * end 4 us after the latest DONE, 31 us after READY's return near 22.7 us, since the current has settled
 * by then (dip at ss_cold, the same current from 56 to 58 us as from 70 to 80 us)
-tran 0.1u 58u 0 0.2u
+tran 0.1u 58u 0 0.5u
 
 * time from READY's last return to the frozen code
 meas tran ready_down when v(xdut.ready)=0.5 fall=1 td=10u
