@@ -14,7 +14,9 @@ minab calibration through a short supply dip during the search
 
 * VDD falls to 2.0 V for 0.3 us in the middle of the bit 2 decision, below READY's threshold of 2.5 to 2.85 V
 .param dip_start=22.3u
-vsupply VDD 0 pwl(0 0 {ramp_time} {vdd} {dip_start} {vdd} {dip_start + 20n} 2.0 {dip_start + 0.3u} 2.0 {dip_start + 0.32u} {vdd})
+* corners every 0.05 of the ramp up to 0.3 of its end, so the step restarts through the wake of the hv devices
+* (see the note on the supply's wake)
+vsupply VDD 0 pwl(0 0 {0.05*ramp_time} {0.05*vdd} {0.1*ramp_time} {0.1*vdd} {0.15*ramp_time} {0.15*vdd} {0.2*ramp_time} {0.2*vdd} {0.25*ramp_time} {0.25*vdd} {0.3*ramp_time} {0.3*vdd} {ramp_time} {vdd} {dip_start} {vdd} {dip_start + 20n} 2.0 {dip_start + 0.3u} 2.0 {dip_start + 0.32u} {vdd})
 
 vsource VSRC 0 {vdd/2}
 

@@ -11,7 +11,9 @@ minab supply current and trim state with the bias current missing
 * stopped on a too small timestep, and keep gear, because trapezoidal integration stopped as well
 .options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
-vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
+* corners every 0.05 of the ramp up to 0.3 of its end, so the step restarts through the wake of the hv devices
+* (see the note on the supply's wake)
+vsupply VDD 0 pwl(0 0 {0.05*ramp_time} {0.05*vdd} {0.1*ramp_time} {0.1*vdd} {0.15*ramp_time} {0.15*vdd} {0.2*ramp_time} {0.2*vdd} {0.25*ramp_time} {0.25*vdd} {0.3*ramp_time} {0.3*vdd} {ramp_time} {vdd})
 
 vsource VSRC 0 {vdd/2}
 

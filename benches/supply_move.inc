@@ -12,7 +12,9 @@
 .options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
 
 * supplies
-vsupply VDD 0 pwl(0 0 {ramp_time} {supply_first} {move_start} {supply_first} {move_start + move_time} {supply_second})
+* corners every 0.05 of the ramp up to 0.3 of its end, so the step restarts through the wake of the hv devices
+* (see the note on the supply's wake)
+vsupply VDD 0 pwl(0 0 {0.05*ramp_time} {0.05*supply_first} {0.1*ramp_time} {0.1*supply_first} {0.15*ramp_time} {0.15*supply_first} {0.2*ramp_time} {0.2*supply_first} {0.25*ramp_time} {0.25*supply_first} {0.3*ramp_time} {0.3*supply_first} {ramp_time} {supply_first} {move_start} {supply_first} {move_start + move_time} {supply_second})
 vlogic VDDD 0 {vddd}
 vground_out VSSO 0 0
 

@@ -9,7 +9,9 @@ minab output swing at 1 kHz, amplitude stepped within one run
 * relax the tolerances in this deck alone, whose limit lies far above the error that they add
 .options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
 .include benches/calibrated.inc
-vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
+* corners every 0.05 of the ramp up to 0.3 of its end, so the step restarts through the wake of the hv devices
+* (see the note on the supply's wake)
+vsupply VDD 0 pwl(0 0 {0.05*ramp_time} {0.05*vdd} {0.1*ramp_time} {0.1*vdd} {0.15*ramp_time} {0.15*vdd} {0.2*ramp_time} {0.2*vdd} {0.25*ramp_time} {0.25*vdd} {0.3*ramp_time} {0.3*vdd} {ramp_time} {vdd})
 
 * 1.6, 2.0, then 2.2 to 2.7 Vpp in 0.1 V steps at the output, 1.5 periods each, so the last steps clip
 * each step starts at a zero crossing, and the source gives 1% more for the 50 ohm ahead of the input resistor

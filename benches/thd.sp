@@ -6,7 +6,9 @@ minab distortion, 1.6 Vpp at 5 kHz after calibration
 * enable raised during a 5 us supply ramp, so the search must wait for READY
 .param ramp_time=5u enable_time=3u clock_start=2u clock_cycles=45 iref_current=20u
 .include benches/calibrated.inc
-vsupply VDD 0 pwl(0 0 {ramp_time} {vdd})
+* corners every 0.05 of the ramp up to 0.3 of its end, so the step restarts through the wake of the hv devices
+* (see the note on the supply's wake)
+vsupply VDD 0 pwl(0 0 {0.05*ramp_time} {0.05*vdd} {0.1*ramp_time} {0.1*vdd} {0.15*ramp_time} {0.15*vdd} {0.2*ramp_time} {0.2*vdd} {0.25*ramp_time} {0.25*vdd} {0.3*ramp_time} {0.3*vdd} {ramp_time} {vdd})
 
 * 1% more at the source for the 50 ohm ahead of the input resistor
 vsource VSRC 0 sin({vdd/2} 0.808 5k 50u)

@@ -17,18 +17,11 @@ XMLOAD SECOND DIODE VDD VDD sg13_hv_pmos w=4u l=2u ng=2
 XMBIASRUN DIODE SENSEON BIAS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ short, so 10 uA leaves the sink's drain well above its saturation voltage
 XMBIASREST DIODE SENSEON VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 $ minimum, it holds a node that carries only leakage
 
-* reference filter
-* keep INN's gate off the REF pin: its charge, coupled to a tail and first stage that float at power-up
-* and move at the flip, stopped whole-circuit runs on a too small timestep at node ref
-* one 100 kohm divider unit and 0.5 pF give 50 ns, against a 4 us decision, and no DC drop into a gate
-XRFILTER INN REFFILTER VSS rppd w=0.5u l=48.1u b=3
-XCFILTER REFFILTER VSS cap_cmim w=18u l=18u
-
 * input pair
 * 20 um2 a side (1 mV of VT sigma) against 50 mV of signal, with only about 60 fF on SENSE
 * the n-well rides on TAIL to avoid body effect
 XMINP MIRROR INP TAIL TAIL sg13_hv_pmos w=10u l=2u ng=1
-XMINN FIRST REFFILTER TAIL TAIL sg13_hv_pmos w=10u l=2u ng=1
+XMINN FIRST INN TAIL TAIL sg13_hv_pmos w=10u l=2u ng=1
 
 * mirror load
 * the diode sits on the INP side, so FIRST rises with INP
