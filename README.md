@@ -113,7 +113,7 @@ The flow stops before its lvs target, which fails as installed, and says so. `ma
 
 ## Results
 
-Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 3d61ce9, at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 3d61ce9, and the run of commit ef30bb2, whose decks add the supply ramps' corners, gave the same figures to the precision printed. Both ran at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `s
 | PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 104.3 | 106.0 | 102.7 | 103.6 | 99.2 |
 | PSRR from VSS at 1 kHz (dB) | ≥ 70, stretch | 60.0 | 60.5 | 57.0 | 62.7 | 59.2 |
 
-Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 12 to 18 at tt, 10 to 17 at ss_cold, 12 to 16 at ss_hot, 13 to 20 at ff_cold and 13 to 18 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. After DONE the cal bench reads SENSE at VDD at every corner and 0.3 pA (ss_cold) to 2.5 nA (ff_hot) through the sense switch, so the sense path rests. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.9 µs after READY returns. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
+Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 12 to 18 at tt, 10 to 17 at ss_cold, 12 to 16 at ss_hot, 13 to 20 at ff_cold and 13 to 18 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. At 100 fixed-seed samples at ss_cold and at ff_cold (`make mismatch`, recorded in doc/mismatch.rst with its run), every sample ran through and trimmed to 385.2 to 431.0 µA on codes 8 to 20, with a sigma of 1.85 and 1.97% and a pre-trim spread of 5.46 and 5.67%. After DONE the cal bench reads SENSE at VDD at every corner and 0.3 pA (ss_cold) to 2.5 nA (ff_hot) through the sense switch, so the sense path rests. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.9 µs after READY returns. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
 
 The transistors' loop crosses unity gain at 0.64 MHz (ss_hot) to 1.27 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 148 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners. The small-signal benches (ac, noise, psrr, psrr_vss and offset) take their operating point from Newton at the resting equilibrium, and no run of the sign-off fell back to ngspice's transient operating point. The five planted faults are all caught, the C_D fault with a phase margin at every corner.
 
@@ -154,34 +154,35 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make test` | builds the logic and the layout, runs the pytest tests of meas/ and model/, then `signoff run` on signoff/output_stage.toml and signoff/minab.toml |
 | `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
+| `make mismatch` | the cal bench at 100 fixed-seed mismatch samples at ss_cold and at ff_cold, outside CI, into build/mismatch |
 | `make model-thd` | THD against amplitude on the model at every corner, into doc/model-thd.md and doc/thd.png |
 | `make model-trim` | the calibration over the whole trim range on the model at every corner, into doc/model-trim.md and doc/iq_code.png |
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout, calls `make test` and prints the open items of signoff/pending. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 3d61ce9) took 24.2 minutes and ended SIGNOFF PASS for both the drawn core and minab. Of that, the drawn core's configuration took 86 s of wall time, the specification's and the project's rows 1254 s and the five planted faults 112 s. The rows simulated 9,730 s in all, against a budget of 10,800 s, and the flow ran 86 s. No deck took more than 250 s at one corner.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout, calls `make test` and prints the open items of signoff/pending. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit ef30bb2) took 25.1 minutes and ended SIGNOFF PASS for both the drawn core and minab. Of that, the drawn core's configuration took 92 s of wall time, the specification's and the project's rows 1197 s and the five planted faults 116 s. The rows simulated 9,266 s in all, against a budget of 10,800 s, and the flow ran 80 s. No deck took more than 220 s at one corner.
 
 | Bench | Runs | Simulation (s) | Longest run (s) |
 |---|---|---|---|
-| cal | 55 | 4781 | 106 |
-| swing | 5 | 1123 | 250 |
-| top | 5 | 575 | 132 |
-| thd | 5 | 554 | 124 |
-| model | 5 | 530 | 132 |
-| supply_fall | 5 | 422 | 98 |
-| noref | 5 | 409 | 92 |
-| supply_rise | 5 | 409 | 91 |
-| loop | 5 | 349 | 78 |
-| partial_bias | 5 | 263 | 63 |
-| dip | 1 | 121 | 121 |
-| ramp | 1 | 93 | 93 |
+| cal | 55 | 4503 | 98 |
+| swing | 5 | 1000 | 220 |
+| top | 5 | 582 | 131 |
+| model | 5 | 476 | 122 |
+| thd | 5 | 474 | 109 |
+| supply_rise | 5 | 458 | 106 |
+| supply_fall | 5 | 455 | 101 |
+| noref | 5 | 392 | 92 |
+| loop | 5 | 333 | 75 |
+| partial_bias | 5 | 275 | 66 |
+| dip | 1 | 132 | 132 |
+| ramp | 1 | 85 | 85 |
 | offset | 10 | 28 | 4 |
 | ac | 5 | 27 | 12 |
-| noise | 5 | 17 | 7 |
-| psrr | 5 | 17 | 7 |
-| psrr_vss | 5 | 14 | 5 |
+| psrr | 5 | 18 | 7 |
+| noise | 5 | 16 | 7 |
+| psrr_vss | 5 | 14 | 4 |
 
-Each figure is the time from a run folder's netlist to its log's last write, single-threaded, with up to eight runs at once. The decks that co-simulate the trim logic run at the trtol of 1 that ngspice sets for an XSPICE device, which costs about twice the timepoints at each clock edge, since at 7 nine of the cal deck's 55 runs stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation). The earlier runs took 43.5 minutes (commit 79929ac) and 41.2 minutes (commit 74bfe20). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
+Each figure is the time from a run folder's netlist to its log's last write, single-threaded, with up to eight runs at once. The decks that co-simulate the trim logic run at the trtol of 1 that ngspice sets for an XSPICE device, which costs about twice the timepoints at each clock edge, since at 7 nine of the cal deck's 55 runs stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation). The 5 µs supply ramps of the whole-circuit decks have corners 0.25 µs apart up to 0.3 of their end, where ngspice restarts its step, since a 0.5 µs step across the hv devices' wake stopped about one run in a hundred at ff_cold (see the note on the supply's wake). The earlier runs took 24.2 minutes (commit 3d61ce9), 43.5 minutes (commit 79929ac) and 41.2 minutes (commit 74bfe20). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 
@@ -196,4 +197,4 @@ Each figure is the time from a run folder's netlist to its log's last write, sin
 | meas/ | THD and quiescent-current measurements used by the benches, and the two kit rules measured on the layout |
 | tests/ | pytest tests of meas/ and of the model bench, their inputs in tests/cases/ (the layout tests draw theirs at run time), and planted faults in tests/faults/ |
 | signoff/ | the configurations (minab.toml, output_stage.toml for the drawn core, crossings.toml outside CI), the copy of the specification's limits and the pending list |
-| doc/ | the datasheet and its curves, the model records, the design review table, the crossing figures, the layout picture and a note for each design failure met |
+| doc/ | the datasheet and its curves, the model records, the design review table, the crossing figures, the mismatch record, the layout picture and a note for each design failure met |

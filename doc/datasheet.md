@@ -62,7 +62,7 @@ where the follower runs at M10's density, at code 13. With 22 µA in each load t
 
 ## Characteristics
 
-Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`signoff run signoff/minab.toml`) with the output stage simulated from its extracted layout and the other blocks from their schematics. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
+Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`signoff run signoff/minab.toml`), whose figures the run of commit ef30bb2 repeated to the precision printed, with the output stage simulated from its extracted layout and the other blocks from their schematics, except the rows that name `make mismatch`, which come from that record at commit ef30bb2 on the same netlists. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -79,10 +79,12 @@ Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`si
 | Input offset, sigma | 10 mismatch samples | | 0.30 | | mV | extracted |
 | Quiescent current of the output devices | after calibration, worse device | 399.5 | 409.0 | 410.7 | µA | extracted |
 | Quiescent current with mismatch | 10 samples at each corner | 388.4 | | 412.7 | µA | extracted |
+| Quiescent current with mismatch | 100 samples at ss_cold and at ff_cold, `make mismatch` | 385.2 | | 431.0 | µA | extracted |
 | Quiescent current after the supply moves | trimmed at one end of 3.0 to 3.6 V, read at the other | 385.9 | | 421.2 | µA | extracted |
 | Change of quiescent current with the supply | fixed code 16, 3.0 to 3.6 V | 2.57 | 3.16 | 3.68 | % | stage bench |
 | Quiescent current before calibration | code 16 | 367.3 | 379.1 | 391.1 | µA | extracted |
 | Pre-trim spread, sigma over mean | 10 samples at each corner | 4.3 | 5.3 | 6.0 | % | extracted |
+| Pre-trim spread, sigma over mean | 100 samples at ss_cold and at ff_cold, `make mismatch` | 5.46 | | 5.67 | % | extracted |
 | Current law error | code 13 against 20 · (2·I6 − I9) | 8.3 | 11.8 | 14.8 | % | stage bench |
 | Trim range | start current at code 16 that the search brings into 368 to 432 µA at every corner | 240 | | 622 | µA | model |
 | Calibration time | EN to DONE, EN raised during a 5 µs supply ramp | 31.0 | 32.0 | 33.0 | µs | extracted |

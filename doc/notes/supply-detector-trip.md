@@ -10,6 +10,8 @@ The loop was not the whole cause. With the hysteresis moved behind a delay (belo
 
 With 0.15 pF on SUPPLYLOW the cal deck at ff_cold still stopped in mismatch sample 2, at 3.882 µs with VDD at 2.80 V. Rerun with every node saved (18 s), its last steps were 6 to 25 ns while SUPPLYLOW fell at 7 V/µs and READYNOR rose from 6 to 306 mV at up to 10 V/µs on its 5 fF, DETECTB, DELAY and READY not yet moved, so the nor's own gain now made the steep edge. The same run went through with 150 fF on READYNOR, and with 50 fF on both READYNOR and NORSERIES (both 40 µs through).
 
+The cal deck at ss_cold stopped the same way in mismatch samples 23, 28, 42, 52 and 55 of 100 on the circuit before the fix (commit 9852be8). Each was rerun by ngspice from the deck that `signoff sim` wrote, with its seed and every node saved (about 20 s each), and each stopped again at the same time, between 4.67 and 4.87 µs with VDD at 2.80 to 2.92 V on its ramp. In samples 23, 42 and 52 SUPPLYLOW had begun to fall, from 2.09 to 1.44 V at up to 16 V/µs in sample 23, with NORSERIES rising at up to 108 V/µs and READYNOR from 0 to 158 mV, as in the supply_fall run. In samples 28 and 55 the steps had grown to 94 and 84 ns with SUPPLYLOW still rising with VDD at 2.63 V, just short of its fall, so the next step spanned the trip's onset, as in the dip deck. In none of them did REF move more than 0.1 µV over the last 200 ns, VA moved 3 mV at most, and SENSE and the comparator's bias moved no faster than VDD, so the node that ngspice named was where the solver gave up, not what stepped.
+
 ## Fix
 
 | Part | Change |
@@ -42,3 +44,7 @@ Each run went through, none stopping, in 68 to 99 s for a supply move, 50 to 75 
 Before READYNOR had its capacitor, with the delay and SUPPLYLOW's capacitor in place, the cal deck at 30 fixed-seed mismatch samples at ss_cold (`--samples 30`) ran every sample through in 75 to 97 s each, trimming to codes 8 to 17 and 392.7 to 411.9 µA. In the same circuit the noref deck read 0.0027 to 0.0041 mA with DONE low at every corner, the slow-ramp deck 405.9 µA at ss_cold, and the ac deck's Newton operating point converged at tt and ss_cold with 105.7 and 106.4 dB and 77.5 and 79.6°.
 
 READY's rise now comes about 1 µs later, so the search from an EN raised during the supply ramp ends 31 to 33 µs after EN instead of 30 to 31 µs. The cal deck therefore ends at 40 µs and reads its settled currents from 38 µs, since at ss_hot the window from 36 to 38 µs, which began with DONE, read 399.0 µA against 400.3 µA. The rise thresholds read about 15 to 20 mV above those before the change (2.48, 2.66 and 2.83 V at ff_hot, tt and ss_cold) and the fall thresholds about 10 mV below (2.21, 2.36 and 2.50 V), with the rise inside the 2.5 to 2.85 V that the detector is sized for.
+
+The dip deck, whose 0.3 µs dip had kept its largest step at 0.2 µs, runs at 0.5 µs too, since ngspice steps onto the dip's corners as breakpoints. At ss_cold it reads 405.9 µA and 29.9 µs, the search restarted, as at 0.2 µs (127 s, `signoff sim`, output stage extracted). No deck of the whole circuit now holds its largest step below 0.5 µs for READY's rise. The start of the 5 µs supply ramps, where the hv devices wake, has corners of its own, which the note on the supply's wake gives.
+
+On this circuit (commit fda8cda), the cal deck at 100 fixed-seed mismatch samples at ss_cold, the five samples that stopped before among them, ran every sample through in 82 to 129 s each. It trimmed to 385.2 to 426.4 µA (mean 403.6 µA, sigma 1.85%) on codes 8 to 17, with a pre-trim spread of 5.46%, and samples 23, 28, 42, 52 and 55 to 402.1, 395.8, 405.7, 405.4 and 416.2 µA. At ff_cold two of the 100 stopped in another way, which the note on the supply's wake gives, and the present records are in the mismatch record.
