@@ -30,3 +30,5 @@ With the corners the cal deck at ff_cold reached 3 µs in all of seeds 1 to 100 
 ## Runs
 
 With the corners in every 5 µs ramp (commit ef30bb2), `make mismatch` ran the cal deck at 100 fixed-seed samples at ss_cold and at ff_cold, and every sample ran through, samples 24 and 82 among them, which trimmed to codes 18 and 11. The figures are in the mismatch record. The partial-bias, supply-move, cal and dip decks keep a largest step of 0.5 µs.
+
+Since a passing run says little of a stop that follows the step sequence, the same decks were rerun by ngspice with the end moved from 40 to 45 µs, which changes every step from the first. At ff_cold all 100 seeds ran the whole deck through and ended on the same codes as in the record. At ss_cold all 100 seeds ran through READY's rise to 8 µs, where a stop condition ended them.
