@@ -23,6 +23,7 @@ module logic_bench;
     logic       done;
     real        scale = 1.0;
     real        iq;
+    realtime    ready_rise = 0;
     integer     failures = 0;
     integer     cases = 0;
 
@@ -33,7 +34,10 @@ module logic_bench;
     );
 
     // the comparator says low once the output stage has settled on a new code
-    always @(iq or scale) cmp <= #(SETTLE) (scale * iq < TARGET);
+    // READY low clamps both output devices off, so the comparator then sees no current and says high
+    always @(iq or scale or ready) cmp <= #(SETTLE) (ready !== 1'b1 || scale * iq < TARGET);
+
+    always @(posedge ready) ready_rise = $realtime;
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
@@ -60,7 +64,15 @@ module logic_bench;
     task automatic restart();
         en = 1'b0;
         #(2 * PERIOD);
-        check(code == START_CODE && done == 1'b0, $sformatf("EN low gives code %0d done %b, not the start code", code, done));
+        check(code === START_CODE && done === 1'b0, $sformatf("EN low gives code %0d done %b, not the start code", code, done));
+    endtask
+
+    // the output stage needs the whole wait to settle once the clamps release
+    task automatic check_after_ready(input string what);
+        real since;
+        since = $realtime - ready_rise;
+        check(done === 1'b1 && since >= 29 * PERIOD,
+              $sformatf("%s DONE came %0.1f us after READY's last rise", what, since / 1000));
     endtask
 
     task automatic wait_done(input real limit, output real taken);
@@ -100,7 +112,7 @@ module logic_bench;
         #(15 * PERIOD + 200);
         en = 1'b0;
         #100;
-        check(code == START_CODE && done == 1'b0, "EN glitch left the search running");
+        check(code === START_CODE && done === 1'b0, "EN glitch left the search running");
         en = 1'b1;
         wait_done(2 * SEARCH_LIMIT, taken);
         check(code === 5'd7, $sformatf("after an EN glitch the search ended on code %0d, wanted 7", code));
@@ -113,7 +125,7 @@ module logic_bench;
         #300;
         en = 1'b0;
         #(40 * PERIOD);
-        check(done == 1'b0 && code == START_CODE, "a 300 ns EN pulse raised DONE or moved the code");
+        check(done === 1'b0 && code === START_CODE, "a 300 ns EN pulse raised DONE or moved the code");
 
         // READY dip shorter than a clock period during the search restarts it
         restart();
@@ -125,7 +137,19 @@ module logic_bench;
         ready = 1'b1;
         wait_done(2 * SEARCH_LIMIT, taken);
         check(code === 5'd24, $sformatf("after a READY dip the search ended on code %0d, wanted 24", code));
-        check(taken >= 26 * PERIOD, $sformatf("a READY dip did not restart the search, DONE %0.1f us later", taken / 1000));
+        check_after_ready("after a READY dip during the search");
+
+        // READY dip during the wait before the first decision restarts the wait
+        restart();
+        scale = scale_for(19);
+        en = 1'b1;
+        #(6 * PERIOD + 300);
+        ready = 1'b0;
+        #300;
+        ready = 1'b1;
+        wait_done(2 * SEARCH_LIMIT, taken);
+        check(code === 5'd19, $sformatf("after a READY dip in the wait the search ended on code %0d, wanted 19", code));
+        check_after_ready("after a READY dip in the wait");
 
         // READY low at enable holds the search until it rises
         restart();
@@ -133,10 +157,11 @@ module logic_bench;
         ready = 1'b0;
         en = 1'b1;
         #(50 * PERIOD);
-        check(done == 1'b0 && code == START_CODE, "the search ran without READY");
+        check(done === 1'b0 && code === START_CODE, "the search ran without READY");
         ready = 1'b1;
         wait_done(2 * SEARCH_LIMIT, taken);
         check(code === 5'd3, $sformatf("with READY late the search ended on code %0d, wanted 3", code));
+        check_after_ready("with READY late");
 
         // the code holds once the clock stops after DONE, whatever the comparator says
         held = code;
@@ -172,7 +197,7 @@ module logic_bench;
         clock_on = 1'b0;
         en = 1'b0;
         #100;
-        check(code == START_CODE && done == 1'b0, "EN low after DONE did not reset without a clock");
+        check(code === START_CODE && done === 1'b0, "EN low after DONE did not reset without a clock");
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

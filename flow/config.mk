@@ -9,6 +9,7 @@ export CORNERS = slow fast
 export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY = 0.5
+# repair hold to 0.1 ns beyond the clock's hold uncertainty
 export HOLD_SLACK_MARGIN = 0.1
 
 # the cells' fanout limit of 8 binds the clock tree too

@@ -62,29 +62,29 @@ where the follower runs at M10's density, at code 13. With 22 µA in each load t
 
 ## Characteristics
 
-Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`signoff run signoff/minab.toml`), whose figures the run of commit ef30bb2 repeated to the precision printed, with the output stage simulated from its extracted layout and the other blocks from their schematics, except the rows that name `make mismatch`, which come from that record at commit ef30bb2 on the same netlists. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
+Figures marked extracted or schematic, output stage extracted come from the clean-clone CI run of commit 3d61ce9 (`signoff run signoff/minab.toml`), whose figures the run of commit ef30bb2 repeated to the precision printed, except the rows that name `make mismatch`, which come from that record at commit ef30bb2 on the same netlists. Both simulate the whole circuit with the output stage from its extracted layout and the other blocks from their schematics. Extracted marks a figure that the drawn output stage sets, and schematic, output stage extracted a figure that the input stage, the bias or the feedback resistors set, so that the drawing of those blocks may still move it. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Closed-loop gain error | 2 Vpp at 1 kHz | 0.0010 | 0.0012 | 0.0018 | % | extracted |
-| Loop unity-gain frequency | | 0.64 | 0.92 | 1.27 | MHz | extracted |
-| Phase margin | | 75.0 | 77.5 | 79.6 | ° | extracted |
-| Open-loop DC gain | | 103.5 | 105.7 | 107.1 | dB | extracted |
+| Closed-loop gain error | 2 Vpp at 1 kHz | 0.0010 | 0.0012 | 0.0018 | % | schematic, output stage extracted |
+| Loop unity-gain frequency | | 0.64 | 0.92 | 1.27 | MHz | schematic, output stage extracted |
+| Phase margin | | 75.0 | 77.5 | 79.6 | ° | schematic, output stage extracted |
+| Open-loop DC gain | | 103.5 | 105.7 | 107.1 | dB | schematic, output stage extracted |
 | THD | 1.6 Vpp at 5 kHz, VDD 3.0 V | -96.0 | -94.6 | -93.7 | dBc | extracted |
 | Output swing | THD -40 dBc at 1 kHz, VDD 3.0 V | 2.20 | 2.49 | 2.59 | Vpp | extracted |
 | Output swing | THD -40 dBc at 5 kHz, VDD 3.0 V | 2.2 | 2.5 | 2.6 | Vpp | model |
-| Output noise | 10 kHz | 29.2 | 36.4 | 46.9 | nV/√Hz | extracted |
-| PSRR from VDD | 1 kHz | 99.2 | 104.3 | 106.0 | dB | extracted |
-| PSRR from VSS | 1 kHz, VSS and VSSO moved together | 57.0 | 60.0 | 62.7 | dB | extracted |
-| Input offset, sigma | 10 mismatch samples | | 0.30 | | mV | extracted |
+| Output noise | 10 kHz | 29.2 | 36.4 | 46.9 | nV/√Hz | schematic, output stage extracted |
+| PSRR from VDD | 1 kHz | 99.2 | 104.3 | 106.0 | dB | schematic, output stage extracted |
+| PSRR from VSS | 1 kHz, VSS and VSSO moved together | 57.0 | 60.0 | 62.7 | dB | schematic, output stage extracted |
+| Input offset, sigma | 10 mismatch samples | | 0.30 | | mV | schematic, output stage extracted |
 | Quiescent current of the output devices | after calibration, worse device | 399.5 | 409.0 | 410.7 | µA | extracted |
 | Quiescent current with mismatch | 10 samples at each corner | 388.4 | | 412.7 | µA | extracted |
 | Quiescent current with mismatch | 100 samples at ss_cold and at ff_cold, `make mismatch` | 385.2 | | 431.0 | µA | extracted |
 | Quiescent current after the supply moves | trimmed at one end of 3.0 to 3.6 V, read at the other | 385.9 | | 421.2 | µA | extracted |
 | Change of quiescent current with the supply | fixed code 16, 3.0 to 3.6 V | 2.57 | 3.16 | 3.68 | % | stage bench |
-| Quiescent current before calibration | code 16 | 367.3 | 379.1 | 391.1 | µA | extracted |
-| Pre-trim spread, sigma over mean | 10 samples at each corner | 4.3 | 5.3 | 6.0 | % | extracted |
-| Pre-trim spread, sigma over mean | 100 samples at ss_cold and at ff_cold, `make mismatch` | 5.46 | | 5.67 | % | extracted |
+| Quiescent current before calibration | code 16 | 367.3 | 379.1 | 391.1 | µA | schematic, output stage extracted |
+| Pre-trim spread, sigma over mean | 10 samples at each corner | 4.3 | 5.3 | 6.0 | % | schematic, output stage extracted |
+| Pre-trim spread, sigma over mean | 100 samples at ss_cold and at ff_cold, `make mismatch` | 5.46 | | 5.67 | % | schematic, output stage extracted |
 | Current law error | code 13 against 20 · (2·I6 − I9) | 8.3 | 11.8 | 14.8 | % | stage bench |
 | Trim range | start current at code 16 that the search brings into 368 to 432 µA at every corner | 240 | | 622 | µA | model |
 | Calibration time | EN to DONE, EN raised during a 5 µs supply ramp | 31.0 | 32.0 | 33.0 | µs | extracted |
@@ -95,8 +95,8 @@ Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`si
 | READY threshold, falling VDD | IREF present | 2.20 | 2.35 | 2.49 | V | schematic |
 | Output-stage loop margin | worst of idle and ±3.3 mA | 50.8 | 59.8 | 63.3 | ° | extracted |
 | Model unity-gain frequency against the transistors | | 0.16 | 0.86 | 2.20 | % | model |
-| Trim logic setup slack | 1 MHz, 5% derate, worst of slow and fast | 799.2 | | | ns | flow |
-| Trim logic hold slack | 1 MHz, 5% derate, worst of slow and fast | 0.116 | | | ns | flow |
+| Trim logic setup slack | 1 MHz, 5% derate, 5 ns setup uncertainty, worst of slow and fast | 793.6 | | | ns | flow |
+| Trim logic hold slack | 1 MHz, 5% derate, 0.2 ns hold uncertainty, repaired to 0.1 ns, worst of slow and fast | 0.108 | | | ns | flow |
 
 At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the trim then ends on 405.9 µA 29.9 µs after READY returns. The READY thresholds come from the bias bench (`signoff sim` at each corner), on the schematic.
 
