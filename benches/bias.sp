@@ -43,6 +43,16 @@ vsenseo icmpo 0 {vdd/2}
 xopen vddo 0 irefo readyo tailino tailno tailpo biasino biascmpo icmpo bias
 creadyo readyo 0 20f
 
+* the open pin's leakage, to VDD where the unloaded reference diode leaves it
+* without it IREF is held by femtoamps when cold, and newton finds no operating point
+* 100 Gohm carries at most 36 pA, into the pin, so no copy conducts
+rleako irefo vddo 100g
+
+* start newton at the reference's working point, since from rest it fell back to a transient op
+* it then takes 230 to 500 iterations over the corners, so allow 2000 as the crossings do
+.nodeset v(iref)={vdd-1.01} v(refdiode)=0.90 v(irefo)={vdd}
+.options itl1=2000
+
 .control
 op
 let tailin_ua = i(vtailin) * 1e6
