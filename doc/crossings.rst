@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once outside CI with ``make crossings``, which runs ``signoff run signoff/crossings.toml`` on the schematics of the blocks (the output stage included, although it is drawn). Its four corners are the crossings that the specification's ranges allow.
+Each block's shortest bench was run once outside CI with ``signoff run signoff/crossings.toml -j 2``, the command of ``make crossings`` held to two jobs, on the schematics of the blocks (the output stage included, although it is drawn). Its four corners are the crossings that the specification's ranges allow.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ Each block's shortest bench was run once outside CI with ``make crossings``, whi
      - wcs
      - 1.32
 
-All 18 rows were met in the run after the READY clamps were weakened, which ended SIGNOFF PASS. The table gives the worst figure of each row, the corner where it fell, and the range over the four corners.
+The run recorded here was made on commit 4af3188, whose blocks are those of 6c20808 and whose bias bench finds its operating points by Newton, and took 3 min 23 s on two cores. It ended SIGNOFF PASS with all 18 rows met, and its verdict line read ``SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults``. The table gives the worst figure of each row, the corner where it fell, and the range over the four corners, all on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -69,46 +69,46 @@ All 18 rows were met in the run after the READY clamps were weakened, which ende
      - 14.416 to 21.305
    * - Current sunk at OUT 0.5 V
      - at least 3.53
-     - 7.7746
+     - 7.6516
      - mA
      - ff_hot_low
-     - 7.7746 to 15.238
+     - 7.6516 to 14.867
    * - Current sourced at OUT 2.5 V below the supply's top
      - at least 3.53
-     - 7.0968
+     - 7.099
      - mA
      - ss_cold_high
-     - 7.0968 to 7.8004
+     - 7.099 to 7.7567
    * - Least current of the device whose amplifier has lost its input range
      - at least 20
-     - 36.773
+     - 37.391
      - uA
      - ss_passive_bcs
-     - 36.773 to 66.658
+     - 37.391 to 58.01
    * - Quiescent current at code 0, above the window so the trim can reach it
      - at least 432
-     - 529.8
+     - 558.91
      - uA
      - ss_passive_bcs
-     - 529.8 to 631.89
+     - 558.91 to 596.86
    * - Quiescent current at code 31, below the window so the trim can reach it
      - at most 368
-     - 273.12
+     - 254.62
      - uA
      - ff_passive_wcs
-     - 225.2 to 273.12
+     - 244.45 to 254.62
    * - Phase margin of the output-stage loops, worst of idle and 3.5 mA either way
      - at least 45
-     - 59.109
+     - 55.424
      - deg
      - ss_passive_bcs
-     - 59.109 to 79.182
+     - 55.424 to 77.39
    * - VDD at which READY rises, below the bottom of the supply range
      - at least 2.4, at most 2.95
-     - 2.4836
+     - 2.497
      - V
      - ff_hot_low
-     - 2.4836 to 2.8294
+     - 2.497 to 2.8472
    * - Comparison current against IREF, set about half a trim step low
      - at least 98, at most 100
      - 99.124
@@ -117,43 +117,45 @@ All 18 rows were met in the run after the READY clamps were weakened, which ende
      - 99.054 to 99.124
    * - READY with the IREF pin open
      - at most 0.1
-     - 5.0527e-07
+     - 1.288e-07
      - V
      - ff_passive_wcs
-     - 3.9386e-12 to 5.0527e-07
+     - 1.9795e-12 to 1.288e-07
    * - Delay to resolve 0.1 uA at SENSE, rising
      - at most 2
-     - 0.39153
+     - 0.41409
      - us
      - ff_passive_wcs
-     - 0.37373 to 0.39153
+     - 0.38973 to 0.41409
    * - Delay to resolve 0.1 uA at SENSE, falling
      - at most 2
-     - 0.72274
+     - 0.80922
      - us
      - ff_passive_wcs
-     - 0.57882 to 0.72274
+     - 0.65444 to 0.80922
    * - Up shifter delay, rising
      - at most 20
-     - 2.673
+     - 2.672
      - ns
      - ss_passive_bcs
-     - 1.618 to 2.673
+     - 1.618 to 2.672
    * - Up shifter delay, falling
      - at most 20
      - 6.921
      - ns
      - ff_hot_low
-     - 5.49 to 6.921
+     - 5.489 to 6.921
    * - Down shifter delay, rising
      - at most 20
-     - 0.9865
+     - 1.1962
      - ns
      - ss_cold_high
-     - 0.5693 to 0.9865
+     - 0.6334 to 1.1962
    * - Down shifter delay, falling
      - at most 20
-     - 0.534
+     - 0.538
      - ns
      - ss_passive_bcs
-     - 0.381 to 0.534
+     - 0.39 to 0.538
+
+signoff noted that the loop bench's operating point converged only by ngspice's transient fallback, at ss_cold_high alone, so a node of that run may float or be unsettled. The bias bench, whose operating points converged by Newton at every corner, gave no such note.
