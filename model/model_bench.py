@@ -11,7 +11,16 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "meas"))
+
+from thd import MeasurementError, read_wrdata  # noqa: E402
+
 MODEL_SOURCES = [ROOT / "model" / "minab_model.sv", ROOT / "model" / "ugf_bench.sv"]
+STEP_SOURCES = [ROOT / "model" / "minab_model.sv", ROOT / "model" / "step_bench.sv"]
+BLOCK_NAMES = ["GM", "C_D", "DC_GAIN", "TAIL", "POLE2_HZ", "GAIN", "POLE_HZ"]
+
+# half a step down from mid supply, then a whole step up and a whole step down, in seconds and volts
+STEP = {"first": 100e-9, "spacing": 2e-6, "ramp": 10e-9, "height": 1.0}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
 
@@ -114,29 +123,113 @@ def quiescent_law(text):
     return math.exp(level), float(exponent), float(curvature), 100 * error, points
 
 
-def model_ugf(parameters, work):
-    image = work / "ugf_bench.vvp"
-    overrides = []
-    for name in ("GM", "C_D", "DC_GAIN", "TAIL", "POLE2_HZ", "GAIN", "POLE_HZ", "BETA"):
-        overrides += ["-P", f"ugf_bench.{name}={parameters[name]!r}"]
+def simulate_model(top, sources, overrides, work, arguments=()):
+    image = work / f"{top}.vvp"
+    options = []
+    for name, value in overrides.items():
+        options += ["-P", f"{top}.{name}={value!r}"]
     try:
-        subprocess.run(["iverilog", "-g2012", "-s", "ugf_bench", "-o", str(image)] + overrides + [str(path) for path in MODEL_SOURCES],
+        subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + options + [str(path) for path in sources],
                        check=True, capture_output=True, text=True, timeout=300)
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+        result = subprocess.run(["vvp", "-n", str(image)] + list(arguments), capture_output=True, text=True, timeout=600)
     except subprocess.CalledProcessError as error:
         raise BenchError(f"iverilog: {error.stderr.strip()}")
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"model simulation: {error}")
     if result.returncode != 0:
         raise BenchError(f"model simulation exited {result.returncode}: {(result.stdout + result.stderr).strip()[-300:]}")
-    return need(figures(result.stdout), ["ugf_hz"], "model")["ugf_hz"]
+    return result.stdout
+
+
+def model_ugf(parameters, work):
+    overrides = {name: parameters[name] for name in BLOCK_NAMES + ["BETA"]}
+    return need(figures(simulate_model("ugf_bench", MODEL_SOURCES, overrides, work)), ["ugf_hz"], "model")["ugf_hz"]
+
+
+def record(path):
+    try:
+        ((time, value),) = read_wrdata(path)
+    except MeasurementError as error:
+        raise BenchError(str(error))
+    return time, value
+
+
+def model_step(parameters, work):
+    overrides = {name: parameters[name] for name in BLOCK_NAMES + ["CLIP_LOW", "CLIP_HIGH"]}
+    overrides.update(FIRST_NS=STEP["first"] * 1e9, SPACING_NS=STEP["spacing"] * 1e9, RAMP_NS=STEP["ramp"] * 1e9,
+                     HEIGHT=STEP["height"])
+    path = work / "step_model.txt"
+    simulate_model("step_bench", STEP_SOURCES, overrides, work, [f"+out={path}"])
+    return record(path)
+
+
+def step_include():
+    return "".join(f".csparam step_{name}={value!r}\n" for name, value in STEP.items())
+
+
+def step_windows():
+    """The falling and the rising edge of the output, each from its input step to the next."""
+    up = STEP["first"] + STEP["spacing"]
+    down = up + STEP["spacing"]
+    return {"fall": (up, down), "rise": (down, down + STEP["spacing"])}
+
+
+def crossing(time, share, level):
+    above = numpy.nonzero(share >= level)[0]
+    if len(above) == 0:
+        raise BenchError(f"the step never reaches {100 * level:g}%")
+    index = above[0]
+    if index == 0:
+        raise BenchError(f"the step is past {100 * level:g}% where it starts")
+    return time[index - 1] + (level - share[index - 1]) * (time[index] - time[index - 1]) / (share[index] - share[index - 1])
+
+
+def edge(time, value, start, stop):
+    """Slew rate and 10 to 90% time of the step between the settled levels at start and at stop."""
+    span = stop - start
+    if not (time[0] <= start - span / 10 and time[-1] >= stop):
+        raise BenchError(f"record {time[0]:g} to {time[-1]:g} s does not cover {start - span / 10:g} to {stop:g} s")
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 20:
+        raise BenchError(f"{numpy.count_nonzero(inside)} samples from {start:g} to {stop:g} s, too few")
+
+    # each level at the last sample at or before its time, so no sample of the edge blurs it
+    before = float(value[time <= start][-1])
+    after = float(value[time <= stop][-1])
+    height = after - before
+    if abs(height) < 1e-3:
+        raise BenchError(f"no step from {start:g} to {stop:g} s ({height:g} V)")
+
+    # both levels settled within 2% of the step over a tenth of the window
+    for level, low, high in ((before, start - span / 10, start), (after, stop - span / 10, stop)):
+        near = (time >= low) & (time <= high)
+        if numpy.max(numpy.abs(value[near] - level)) > 0.02 * abs(height):
+            raise BenchError(f"output not settled from {low:g} to {high:g} s")
+
+    share = (value[inside] - before) / height
+    rise_time = crossing(time[inside], share, 0.9) - crossing(time[inside], share, 0.1)
+    return 0.8 * abs(height) / rise_time, rise_time
+
+
+def slew_error(model, transistors):
+    """Worst error of the model's slew rate over the edges, in %."""
+    if sorted(model) != sorted(transistors):
+        raise BenchError(f"edges {sorted(model)} against {sorted(transistors)}")
+    errors = []
+    for name in transistors:
+        if not transistors[name] > 0:
+            raise BenchError(f"transistors' {name} slew {transistors[name]!r} is not above zero")
+        errors.append(100 * abs(model[name] / transistors[name] - 1))
+    return max(errors)
 
 
 def parameters(input_figures, output_figures, law, beta):
     pole2 = input_figures["unity_hz"] / math.tan(math.radians(max(-90 - input_figures["phase_unity"], 0.5)))
     c_d = input_figures["c_d_pf"] * 1e-12
+    if not input_figures["gm_ms"] > 0:
+        raise BenchError(f"input stage gm {input_figures['gm_ms']!r} mS is not above zero")
     return {
-        "GM": input_figures["gain_100k"] * 2 * math.pi * 1e5 * c_d,
+        "GM": input_figures["gm_ms"] * 1e-3,
         "C_D": c_d,
         "DC_GAIN": 10 ** (input_figures["dc_gain_db"] / 20),
         "TAIL": input_figures["tail_ua"] * 1e-6,
@@ -179,10 +272,11 @@ def main(argv=None):
             raise BenchError("no osdi models under PDK_ROOT")
         (work / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
         (work / "plates.inc").write_text("\n".join(plates(netlist)) + "\n")
+        (work / "step.inc").write_text(step_include())
 
         # block benches
         input_figures = need(figures(run_deck(ROOT / "benches/model/input.sp", work, header, netlist)),
-                             ["tail_ua", "dc_gain_db", "gain_100k", "unity_hz", "phase_unity", "c_d_pf"], "input bench")
+                             ["tail_ua", "dc_gain_db", "gain_100k", "unity_hz", "phase_unity", "c_d_pf", "gm_ms"], "input bench")
         output_figures = need(figures(run_deck(ROOT / "benches/model/output.sp", work, header, netlist)),
                               ["stage_gain", "stage_pole_hz", "clip_low_v", "clip_high_v"], "output bench")
         law = quiescent_law(run_deck(ROOT / "benches/model/codes.sp", work, header, netlist))
@@ -191,12 +285,24 @@ def main(argv=None):
         model = parameters(input_figures, output_figures, law, beta=0.5)
         model["CLIP_LOW"] -= vdd / 2
         model["CLIP_HIGH"] -= vdd / 2
+
+        # what the stage integrates on at 100 kHz, C_D and all that lies across it, for the record
+        integrating = model["GM"] / (2 * math.pi * 1e5 * input_figures["gain_100k"])
         ugf_model = model_ugf(model, work)
 
         # transistors, the whole loop
         transistors = need(figures(run_deck(ROOT / "benches/ac.sp", work, header, netlist)), ["ugf_hz"], "ac bench")
         ugf_transistors = transistors["ugf_hz"]
         error_pct = ugf_error(ugf_model, ugf_transistors)
+
+        # the same steps on the transistors and on the model
+        run_deck(ROOT / "benches/model/step.sp", work, header, netlist)
+        transistor_record = record(work / "step_out.txt")
+        model_record = model_step(model, work)
+        transistor_edges = {name: edge(*transistor_record, *window) for name, window in step_windows().items()}
+        model_edges = {name: edge(*model_record, *window) for name, window in step_windows().items()}
+        slew_error_pct = slew_error({name: rate for name, (rate, _) in model_edges.items()},
+                                    {name: rate for name, (rate, _) in transistor_edges.items()})
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -209,6 +315,7 @@ def main(argv=None):
 
     print(f"gm_ms = {model['GM'] * 1e3:.6g}")
     print(f"c_d_pf = {model['C_D'] * 1e12:.6g}")
+    print(f"integrating_pf = {integrating * 1e12:.6g}")
     print(f"tail_ua = {model['TAIL'] * 1e6:.6g}")
     print(f"slew_v_per_us = {model['TAIL'] / model['C_D'] * 1e-6:.6g}")
     print(f"input_dc_gain_db = {input_figures['dc_gain_db']:.6g}")
@@ -224,6 +331,11 @@ def main(argv=None):
     print(f"ugf_model_hz = {ugf_model:.6g}")
     print(f"ugf_transistors_hz = {ugf_transistors:.6g}")
     print(f"ugf_error_pct = {error_pct:.6g}")
+    for name in transistor_edges:
+        print(f"step_{name}_us = {transistor_edges[name][1] * 1e6:.6g}")
+        print(f"slew_{name}_v_per_us = {transistor_edges[name][0] * 1e-6:.6g}")
+        print(f"model_slew_{name}_v_per_us = {model_edges[name][0] * 1e-6:.6g}")
+    print(f"slew_error_pct = {slew_error_pct:.6g}")
     return 0
 
 

@@ -54,17 +54,51 @@ def test_figure_not_finite_fails():
         model_bench.need(model_bench.figures("unity_hz = nan\n"), ["unity_hz"], "input bench")
 
 
+INPUT = {"tail_ua": 40, "dc_gain_db": 100, "gain_100k": 20, "unity_hz": 2e6, "phase_unity": -135, "c_d_pf": 20,
+         "gm_ms": 0.26}
+OUTPUT = {"stage_gain": 0.9, "stage_pole_hz": 1.3e7, "clip_low_v": 0.3, "clip_high_v": 3.0}
+LAW = (376, 1.06, -0.42)
+
+
 def test_known_parameters():
-    # 20 of gain at 100 kHz on 20 pF is 0.2513 mS, and 45 degrees of excess phase puts the pole at unity
-    input_figures = {"tail_ua": 40, "dc_gain_db": 100, "gain_100k": 20, "unity_hz": 2e6, "phase_unity": -135,
-                     "c_d_pf": 20}
-    output_figures = {"stage_gain": 0.9, "stage_pole_hz": 1.3e7, "clip_low_v": 0.3, "clip_high_v": 3.0}
-    values = model_bench.parameters(input_figures, output_figures, (376, 1.06, -0.42), beta=0.5)
-    assert values["GM"] == pytest.approx(2 * math.pi * 1e5 * 20 * 20e-12, rel=1e-9)
-    assert values["GM"] == pytest.approx(0.2513e-3, rel=1e-3)
+    # gm as measured, C_D from the plates, and 45 degrees of excess phase puts the pole at unity
+    values = model_bench.parameters(INPUT, OUTPUT, LAW, beta=0.5)
+    assert values["GM"] == pytest.approx(0.26e-3, rel=1e-9)
+    assert values["C_D"] == pytest.approx(20e-12, rel=1e-9)
     assert values["POLE2_HZ"] == pytest.approx(2e6, rel=1e-9)
     assert values["DC_GAIN"] == pytest.approx(1e5, rel=1e-9)
     assert values["IQ_CODE16"] == pytest.approx(376e-6)
+
+
+def test_gm_apart_from_c_d():
+    half = model_bench.parameters(dict(INPUT, c_d_pf=10), OUTPUT, LAW, beta=0.5)
+    double = model_bench.parameters(dict(INPUT, c_d_pf=40), OUTPUT, LAW, beta=0.5)
+    assert half["GM"] == double["GM"]
+    assert double["C_D"] == pytest.approx(4 * half["C_D"])
+
+
+def test_gm_of_wrong_sign_fails():
+    with pytest.raises(BenchError, match="gm"):
+        model_bench.parameters(dict(INPUT, gm_ms=-0.26), OUTPUT, LAW, beta=0.5)
+
+
+def test_input_bench_without_gm_fails():
+    with pytest.raises(BenchError, match="printed no gm_ms"):
+        model_bench.need(model_bench.figures("gain_100k = 19.6\nc_d_pf = 21\n"), ["c_d_pf", "gm_ms"], "input bench")
+
+
+def test_model_ugf_moves_with_c_d(tmp_path):
+    # block figures of the model bench at tt, C_D at 0.5, 1 and 2 times
+    input_figures = {"tail_ua": 39.98, "dc_gain_db": 106.17, "gain_100k": 19.63, "unity_hz": 1.923e6,
+                     "phase_unity": -98.56, "c_d_pf": 20.92, "gm_ms": 0.2596}
+    output_figures = {"stage_gain": 0.9388, "stage_pole_hz": 1.371e7, "clip_low_v": 0.307, "clip_high_v": 3.057}
+    ugf = {}
+    for scale in (0.5, 1, 2):
+        values = model_bench.parameters(dict(input_figures, c_d_pf=20.92 * scale), output_figures, LAW, beta=0.5)
+        ugf[scale] = model_bench.model_ugf(values, tmp_path)
+    assert ugf[1] == pytest.approx(0.922e6, rel=0.02)
+    assert ugf[0.5] / ugf[1] == pytest.approx(2, rel=0.05)
+    assert ugf[2] / ugf[1] == pytest.approx(0.5, rel=0.05)
 
 
 def test_error_in_both_orders():
@@ -72,3 +106,63 @@ def test_error_in_both_orders():
     assert model_bench.ugf_error(1.0e6, 1.1e6) == pytest.approx(100 / 11)
     with pytest.raises(BenchError):
         model_bench.ugf_error(1.0e6, 0.0)
+
+
+def test_step_include_and_windows():
+    assert model_bench.step_include() == (".csparam step_first=1e-07\n.csparam step_spacing=2e-06\n"
+                                          ".csparam step_ramp=1e-08\n.csparam step_height=1.0\n")
+    assert model_bench.step_windows() == {"fall": (pytest.approx(2.1e-6), pytest.approx(4.1e-6)),
+                                          "rise": (pytest.approx(4.1e-6), pytest.approx(6.1e-6))}
+
+
+def test_known_edges():
+    record = model_bench.record(CASES / "step_known.txt")
+    windows = model_bench.step_windows()
+    fall_rate, fall_time = model_bench.edge(*record, *windows["fall"])
+    rise_rate, rise_time = model_bench.edge(*record, *windows["rise"])
+    assert fall_rate == pytest.approx(2e6, rel=1e-6)
+    assert fall_time == pytest.approx(0.4e-6, rel=1e-6)
+    assert rise_rate == pytest.approx(1e6, rel=1e-6)
+    assert rise_time == pytest.approx(0.8e-6, rel=1e-6)
+
+
+def test_unsettled_edge_fails():
+    record = model_bench.record(CASES / "step_unsettled.txt")
+    with pytest.raises(BenchError, match="not settled"):
+        model_bench.edge(*record, *model_bench.step_windows()["rise"])
+
+
+def test_short_record_fails():
+    record = model_bench.record(CASES / "step_short.txt")
+    with pytest.raises(BenchError, match="does not cover"):
+        model_bench.edge(*record, *model_bench.step_windows()["rise"])
+
+
+def test_flat_record_fails():
+    record = model_bench.record(CASES / "step_flat.txt")
+    with pytest.raises(BenchError, match="no step"):
+        model_bench.edge(*record, *model_bench.step_windows()["fall"])
+
+
+def test_garbled_record_fails():
+    with pytest.raises(BenchError, match="not a numeric line"):
+        model_bench.record(CASES / "step_garbled.txt")
+
+
+def test_missing_record_fails():
+    with pytest.raises(BenchError, match="cannot read"):
+        model_bench.record(CASES / "absent.txt")
+
+
+def test_slew_error_worst_edge_in_both_orders():
+    transistors = {"fall": 1.6e6, "rise": 1.5e6}
+    assert model_bench.slew_error({"fall": 1.68e6, "rise": 1.53e6}, transistors) == pytest.approx(5.0)
+    assert model_bench.slew_error({"fall": 1.632e6, "rise": 1.35e6}, transistors) == pytest.approx(10.0)
+    assert model_bench.slew_error({"rise": 1.35e6, "fall": 1.632e6}, transistors) == pytest.approx(10.0)
+
+
+def test_slew_error_needs_every_edge():
+    with pytest.raises(BenchError, match="edges"):
+        model_bench.slew_error({"fall": 1.6e6}, {"fall": 1.6e6, "rise": 1.5e6})
+    with pytest.raises(BenchError, match="not above zero"):
+        model_bench.slew_error({"fall": 1.6e6, "rise": 1.5e6}, {"fall": 1.6e6, "rise": 0.0})

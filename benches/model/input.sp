@@ -31,6 +31,11 @@ cload out 0 2p
 vplates plates 0 dc 0 ac 1
 .include plates.inc
 
+* the pair's output, free in the first runs, then held at its operating point for gm alone
+* reach FIRST by its flattened name, since the subcircuit has no port there
+cfirst xdut.first firstheld 1e-18
+vfirst firstheld 0 0
+
 .nodeset v(tail)={vdd/2 + 0.9} v(out)={vdd/2} v(inn)={vdd/2}
 
 .control
@@ -38,7 +43,7 @@ op
 let tail_ua = i(vtail)*1e6
 echo "tail_ua = $&tail_ua"
 
-* gm from the gain where C_D alone sets it, the second pole from the excess phase at unity gain
+* dc gain, the gain at 100 kHz for the record, and the second pole from the excess phase at unity gain
 ac dec 50 0.01 1g
 let gain = db(v(out)/v(signal))
 let phase = 180 * cph(v(out)/v(signal)) / pi
@@ -55,5 +60,11 @@ let plates_magnitude = mag(i(vplates))
 meas ac plates_current find plates_magnitude at=1meg
 let c_d_pf = plates_current/(2*pi*1meg)*1e12
 echo "c_d_pf = $&c_d_pf"
+
+* gm as the pair's current into FIRST held, so C_D takes no part
+alter cfirst 1
+ac lin 1 100k 100k
+let gm_ms = -real(i(vfirst)/v(inp))*1e3
+echo "gm_ms = $&gm_ms"
 .endc
 .end

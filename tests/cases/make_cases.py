@@ -92,3 +92,29 @@ for code in range(32):
 garbled = list(sweep)
 garbled[7] = "code 7 iq_ua 4x0.1"
 (HERE / "code_sweep_garbled.txt").write_text("\n".join(garbled) + "\n")
+
+
+# step records of the model bench: after a half step, a fall of 1 V at 2 V/us from 2.1 us and a rise of 1 V at
+# 1 V/us from 4.1 us, so 10 to 90% takes 0.4 and 0.8 us; then one whose rise has not settled, one cut short
+# and one garbled
+def piecewise(t, points):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def step_record(points, stop=6.1e-6):
+    return [(t, piecewise(t, points)) for t in uneven_times(stop, 611)]
+
+
+known = [(0, 0), (0.1e-6, 0), (0.35e-6, 0.5), (2.1e-6, 0.5), (2.6e-6, -0.5), (4.1e-6, -0.5), (5.1e-6, 0.5),
+         (6.1e-6, 0.5)]
+write("step_known.txt", step_record(known))
+write("step_unsettled.txt", step_record(known[:6] + [(6.05e-6, 0.5), (6.1e-6, 0.5)]))
+write("step_short.txt", step_record(known, stop=5.5e-6))
+write("step_flat.txt", step_record([(0, 0), (6.1e-6, 0)]))
+rows = step_record(known)
+with open(HERE / "step_garbled.txt", "w") as handle:
+    for k, (t, value) in enumerate(rows):
+        handle.write(f"{t: .12e} {value: .12e}\n" if k != 300 else f"{t: .12e} 0.5O\n")

@@ -95,7 +95,7 @@ I_Q = I_16·(K_16/K)^n·exp(b·ln²(K_16/K)), with K = (23 + code)/38.75,
 
 a fit about code 16 of the stage's law I32 = (W/L)32/(W/L)11·(2·I6 − I9), which holds at code 13, scaled by the (1 − √K) term of the reference's equation 4.
 
-Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (from its gain at 100 kHz and C_D), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The model never takes the loop figure that it is compared on.
+Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (the pair's current into its output node held at its operating point, so that C_D takes no part), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The closed loop then takes the same input steps on the transistors (benches/model/step.sp, from the Newton operating point) and on the model (model/step_bench.sv): half a volt down from mid supply, then 1 V up and 1 V down about mid supply, 2 µs apart. slew_error_pct is the model's error in the output's slew rate over 10 to 90% of each 1 V step, the worse of the two edges. The model never takes the loop figure that it is compared on.
 
 `make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs, made on the circuit with the sense path at rest (model-trim before READY's delay, model-thd after the Newton operating point, neither of which enters the model's block figures), the model's THD at 5 kHz and 3.0 V stays at its numerical floor, the print precision of its output, until the rails clip, so it gives only the clipping knee. The largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold and 2.2 at ss_hot and ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 240 and 622 µA into 368 to 432 µA at every corner, and ends on 396.0 to 407.0 µA wherever it stops on codes 1 to 30. doc/loop.png (`make plots`) shows the loop gain of the ac bench from its Newton operating point.
 
@@ -113,7 +113,7 @@ The flow stops before its lvs target, which fails as installed, and says so. `ma
 
 ## Results
 
-Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 3d61ce9, and the run of commit ef30bb2, whose decks add the supply ramps' corners, gave the same figures to the precision printed. Both ran at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 3d61ce9, and the run of commit ef30bb2, whose decks add the supply ramps' corners, gave the same figures to the precision printed. Both ran at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit, and its figures come from `signoff sim signoff/minab.toml model` at each corner on the same netlists, with gm measured on its own. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `s
 | Supply current after calibration (mA) | ≤ 1.6 | 0.875 | | | | |
 | Phase margin of the output-stage loops, worst of idle and ±3.3 mA (°) | ≥ 45 | 59.8 | 53.0 | 63.1 | 50.8 | 63.3 |
 | VDD current with IREF missing, over the last of 10 ms (mA) | ≤ 0.1 | 0.0033 | 0.0028 | 0.0027 | 0.0041 | 0.0040 |
-| Unity-gain frequency of the model against the transistors (%) | ≤ 15 | 0.86 | 0.16 | 0.52 | 2.20 | 2.03 |
+| Unity-gain frequency of the model against the transistors (%) | ≤ 15 | 0.30 | 0.78 | 1.14 | 1.65 | 1.42 |
 | Quiescent current trimmed at VDD 3.0 V and read at 3.6 V (µA) | 368 to 432 | 415.4 | 421.2 | 411.6 | 420.9 | 410.0 |
 | Quiescent current trimmed at VDD 3.6 V and read at 3.0 V (µA) | 368 to 432 | 392.0 | 385.9 | 389.8 | 396.3 | 389.1 |
 | Larger of M31's and M32's currents while READY is low, slow VDD and IREF ramps (µA) | ≤ 10 | 3.1 | 3.3 | 2.9 | 2.8 | 2.4 |

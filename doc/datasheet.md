@@ -62,7 +62,7 @@ where the follower runs at M10's density, at code 13. With 22 µA in each load t
 
 ## Characteristics
 
-Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`signoff run signoff/minab.toml`), whose figures the run of commit ef30bb2 repeated to the precision printed, with the output stage simulated from its extracted layout and the other blocks from their schematics, except the rows that name `make mismatch`, which come from that record at commit ef30bb2 on the same netlists. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
+Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`signoff run signoff/minab.toml`), whose figures the run of commit ef30bb2 repeated to the precision printed, with the output stage simulated from its extracted layout and the other blocks from their schematics, except the rows that name `make mismatch`, which come from that record at commit ef30bb2 on the same netlists. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. The model's unity-gain frequency against the transistors comes from `signoff sim signoff/minab.toml model` at each corner on the same netlists. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Figures marked extracted come from the clean-clone CI run of commit 3d61ce9 (`si
 | READY threshold, rising VDD | IREF present | 2.50 | 2.68 | 2.85 | V | schematic |
 | READY threshold, falling VDD | IREF present | 2.20 | 2.35 | 2.49 | V | schematic |
 | Output-stage loop margin | worst of idle and ±3.3 mA | 50.8 | 59.8 | 63.3 | ° | extracted |
-| Model unity-gain frequency against the transistors | | 0.16 | 0.86 | 2.20 | % | model |
+| Model unity-gain frequency against the transistors | | 0.30 | 0.30 | 1.65 | % | model |
 | Trim logic setup slack | 1 MHz, 5% derate, worst of slow and fast | 799.2 | | | ns | flow |
 | Trim logic hold slack | 1 MHz, 5% derate, worst of slow and fast | 0.116 | | | ns | flow |
 
