@@ -94,7 +94,7 @@ Figures marked extracted or schematic, output stage extracted come from the clea
 | READY threshold, rising VDD | IREF present | 2.50 | 2.68 | 2.85 | V | schematic |
 | READY threshold, falling VDD | IREF present | 2.20 | 2.35 | 2.49 | V | schematic |
 | Output-stage loop margin | worst of idle and ±3.3 mA | 50.8 | 59.8 | 63.3 | ° | extracted |
-| Model unity-gain frequency against the transistors | | 0.16 | 0.86 | 2.20 | % | model |
+| Model unity-gain frequency against the transistors | | 0.30 | 0.30 | 1.65 | % | model |
 | Trim logic setup slack | 1 MHz, 5% derate, 5 ns setup uncertainty, worst of slow and fast | 793.6 | | | ns | flow |
 | Trim logic hold slack | 1 MHz, 5% derate, 0.2 ns hold uncertainty, repaired to 0.1 ns, worst of slow and fast | 0.108 | | | ns | flow |
 
