@@ -72,8 +72,11 @@ def harmonics(time, value, freq, t0, t1, count):
             f"{inside} samples in {periods} periods, too few for {count} harmonics")
 
     # Project onto exact harmonics over whole periods of a uniform grid, so no window
-    # is needed and nothing leaks between harmonics.
-    per_period = max(256, 8 * count, math.ceil(inside / periods))
+    # is needed and nothing leaks between harmonics. Count intervals, not samples, so the
+    # grid of a uniform record falls on its samples: a grid one point a period finer slides
+    # across them, and its interpolation error reads as harmonics (-133 dBc at 2000 samples
+    # a period, -115 dBc at 800).
+    per_period = max(256, 8 * count, math.ceil((inside - 1) / periods))
     total = per_period * periods
     grid = t0 + (t1 - t0) * np.arange(total) / total
     samples = np.interp(grid, time, value)

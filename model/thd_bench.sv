@@ -43,7 +43,7 @@ module thd_bench;
         for (integer sample = 0; sample <= samples; sample++) begin
             vin = amplitude * $sin(2.0 * PI * FREQUENCY * sample * SAMPLE_NS * 1e-9);
             #(SAMPLE_NS);
-            $fdisplay(handle, "%e %e", sample * SAMPLE_NS * 1e-9, out);
+            $fdisplay(handle, "%.17g %.17g", sample * SAMPLE_NS * 1e-9, out);
         end
         $fclose(handle);
         $finish;

@@ -76,3 +76,10 @@ def test_bad_file_fails(name):
     assert result.returncode != 0
     assert result.stderr
     assert "thd_dbc" not in result.stdout
+
+
+def test_full_precision_record():
+    # a third harmonic at 1e-10 of the fundamental, below the floors of six digits and of a sliding grid
+    values = figures(run(CASES / "thd_fine.txt", "--freq", 5e3))
+    assert values["thd_dbc"] == pytest.approx(-200.0, abs=0.5)
+    assert values["vpp"] == pytest.approx(1.6, rel=1e-6)

@@ -92,3 +92,12 @@ for code in range(32):
 garbled = list(sweep)
 garbled[7] = "code 7 iq_ua 4x0.1"
 (HERE / "code_sweep_garbled.txt").write_text("\n".join(garbled) + "\n")
+
+# the model's THD record at 17 digits, 100 ns samples over three periods with a third harmonic
+# at 1e-10 of the fundamental (-200 dBc), below the floors of six printed digits (-168 dBc) and of
+# a resampling grid that slides across the samples (-133 dBc)
+freq = 5e3
+with open(HERE / "thd_fine.txt", "w") as handle:
+    for k in range(6001):
+        t = k * 100e-9
+        handle.write(f"{t:.17g} {sine(t, freq, 0.8, [(3, 1e-10, 0.4)], offset=0.0):.17g}\n")
