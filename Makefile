@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout picture top test pytest signoff sim crossings mismatch model-thd model-trim plots flow clean
+.PHONY: all rtl layout picture top test pytest signoff sim crossings mismatch thd-points model-thd model-trim plots flow clean
 
 all: rtl layout
 
@@ -46,6 +46,11 @@ crossings: rtl
 mismatch: rtl layout
 	signoff sim $(CONFIG) cal --corner ss_cold --samples 100 --out build/mismatch/ss_cold
 	signoff sim $(CONFIG) cal --corner ff_cold --samples 100 --out build/mismatch/ff_cold
+
+# the thd bench at tt and VDD 3.0 V at eight amplitudes, one run at a time, outside CI, into doc/thd-points.csv
+# and doc/thd.png
+thd-points: rtl layout
+	$(PYTHON) model/characterise.py points
 
 # records made on the model, outside CI, which rewrite doc/model-*.md and the datasheet's curves
 model-thd: rtl layout

@@ -1,4 +1,4 @@
-minab distortion, 1.6 Vpp at 5 kHz after calibration
+minab distortion at 5 kHz after calibration, 1.6 Vpp unless set
 
 .model minab_trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/minab_trim.vvp"]
 .include ip/minab_analog.spice
@@ -10,8 +10,10 @@ minab distortion, 1.6 Vpp at 5 kHz after calibration
 * (see the note on the supply's wake)
 vsupply VDD 0 pwl(0 0 {0.05*ramp_time} {0.05*vdd} {0.1*ramp_time} {0.1*vdd} {0.15*ramp_time} {0.15*vdd} {0.2*ramp_time} {0.2*vdd} {0.25*ramp_time} {0.25*vdd} {0.3*ramp_time} {0.3*vdd} {ramp_time} {vdd})
 
-* 1% more at the source for the 50 ohm ahead of the input resistor
-vsource VSRC 0 sin({vdd/2} 0.808 5k 50u)
+* output amplitude in Vpp, 1.6 for the specification's row, and 1% more at the source for the 50 ohm
+* ahead of the input resistor (make thd-points sets others with --at)
+.param output_vpp=1.6
+vsource VSRC 0 sin({vdd/2} {1.01*output_vpp/2} 5k 50u)
 
 * looser tolerances shorten the run
 .options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5

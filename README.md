@@ -97,7 +97,7 @@ a fit about code 16 of the stage's law I32 = (W/L)32/(W/L)11·(2·I6 − I9), wh
 
 Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (from its gain at 100 kHz and C_D), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The model never takes the loop figure that it is compared on.
 
-`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs, made on the circuit with the sense path at rest (model-trim before READY's delay, model-thd after the Newton operating point, neither of which enters the model's block figures), the model's THD at 5 kHz and 3.0 V stays at its numerical floor, the print precision of its output, until the rails clip, so it gives only the clipping knee. The largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold and 2.2 at ss_hot and ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 240 and 622 µA into 368 to 432 µA at every corner, and ends on 396.0 to 407.0 µA wherever it stops on codes 1 to 30. doc/loop.png (`make plots`) shows the loop gain of the ac bench from its Newton operating point.
+`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs, made on the circuit with the sense path at rest (model-trim before READY's delay, model-thd after the Newton operating point, neither of which enters the model's block figures), the model's THD at 5 kHz and 3.0 V stays at a numerical floor until the rails clip, since the model has no crossover distortion, so it gives only the clipping knee. `make thd-points` runs the thd bench on the circuit at tt and 3.0 V at 0.5 to 2.8 Vpp, one run at a time, and records THD against amplitude in doc/thd-points.csv, which doc/thd.png sets beside the model's curves. A run that stops on a too small timestep is recorded with the time at which it stopped, and the curve marks its amplitude with a dotted line. The largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold and 2.2 at ss_hot and ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 240 and 622 µA into 368 to 432 µA at every corner, and ends on 396.0 to 407.0 µA wherever it stops on codes 1 to 30. doc/loop.png (`make plots`) shows the loop gain of the ac bench from its Newton operating point.
 
 ## Logic
 
@@ -155,6 +155,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make sim BENCH=cal CORNER=ss_cold` | one bench at one corner |
 | `make crossings` | the block benches at the crossings of the specification's ranges, outside CI |
 | `make mismatch` | the cal bench at 100 fixed-seed mismatch samples at ss_cold and at ff_cold, outside CI, into build/mismatch |
+| `make thd-points` | the thd bench at tt and VDD 3.0 V at eight amplitudes, one run at a time, outside CI, into doc/thd-points.csv and doc/thd.png |
 | `make model-thd` | THD against amplitude on the model at every corner, into doc/model-thd.md and doc/thd.png |
 | `make model-trim` | the calibration over the whole trim range on the model at every corner, into doc/model-trim.md and doc/iq_code.png |
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
@@ -191,10 +192,10 @@ Each figure is the time from a run folder's netlist to its log's last write, sin
 | ip/ | one hand-written subcircuit a block, and the two wiring cells |
 | layout/ | the script that draws the output stage core, and the one that renders doc/layout.png |
 | rtl/ | the trim logic and its d_cosim wrapper |
-| model/ | the real-number model, its unity-gain, THD and trim benches, the model bench and the script behind the model records |
+| model/ | the real-number model, its unity-gain, THD and trim benches, the model bench and the script behind the model records and the THD points |
 | flow/ | the flow configuration, constraints and script of the trim logic, and its timing report |
 | benches/ | ngspice decks, one a bench, the fixtures they share (the Newton start of the small-signal benches among them), the model's block decks in benches/model/, and the logic bench and reset test |
 | meas/ | THD and quiescent-current measurements used by the benches, and the two kit rules measured on the layout |
 | tests/ | pytest tests of meas/ and of the model bench, their inputs in tests/cases/ (the layout tests draw theirs at run time), and planted faults in tests/faults/ |
 | signoff/ | the configurations (minab.toml, output_stage.toml for the drawn core, crossings.toml outside CI), the copy of the specification's limits and the pending list |
-| doc/ | the datasheet and its curves, the model records, the design review table, the crossing figures, the mismatch record, the layout picture and a note for each design failure met |
+| doc/ | the datasheet and its curves, the model records, the THD points of the circuit, the design review table, the crossing figures, the mismatch record, the layout picture and a note for each design failure met |
