@@ -97,7 +97,7 @@ a fit about code 16 of the stage's law I32 = (W/L)32/(W/L)11·(2·I6 − I9), wh
 
 Each state advances by the exact solution of its first-order equation over one step. The command bench model runs three block benches of benches/model/ through the sign-off header and netlist at the corner: the input stage alone for gm (the pair's current into its output node held at its operating point, so that C_D takes no part), C_D (copies of the netlist's plates), the tail current, the DC gain and the second pole, the output stage for its gain, bandwidth and clipping levels, and a sweep of all 32 codes for the current law. It then finds the model's unity-gain frequency by bisection on the loop gain of model/ugf_bench.sv, runs benches/ac.sp on the transistors, and prints ugf_error_pct. The closed loop then takes the same input steps on the transistors (benches/model/step.sp, from the Newton operating point) and on the model (model/step_bench.sv): half a volt down from mid supply, then 1 V up and 1 V down about mid supply, 2 µs apart. slew_error_pct is the model's error in the output's slew rate over 10 to 90% of each 1 V step, the worse of the two edges. The model never takes the loop figure that it is compared on.
 
-`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. In the recorded runs, made on the circuit with the sense path at rest (model-trim before READY's delay, model-thd after the Newton operating point, neither of which enters the model's block figures), the model's THD at 5 kHz and 3.0 V stays at a numerical floor until the rails clip, since the model has no crossover distortion, so it gives only the clipping knee. `make thd-points` runs the thd bench on the circuit at tt and 3.0 V at 0.5 to 2.8 Vpp, one run at a time, and records THD against amplitude in doc/thd-points.csv, which doc/thd.png sets beside the model's curves. A run that stops on a too small timestep is recorded with the time at which it stopped, and the curve marks its amplitude with a dotted line. The largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold and 2.2 at ss_hot and ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 240 and 622 µA into 368 to 432 µA at every corner, and ends on 396.0 to 407.0 µA wherever it stops on codes 1 to 30. doc/loop.png (`make plots`) shows the loop gain of the ac bench from its Newton operating point.
+`make model-thd` and `make model-trim` run the model at every corner and rewrite doc/model-thd.md, doc/model-trim.md and the datasheet's curves. The recorded runs were made with gm measured on its own, model-trim and plots at commit 43b8da7 (model-trim's record came out as before) and model-thd at commit 4346e61. The model's THD at 5 kHz and 3.0 V stays at a numerical floor until the rails clip, since the model has no crossover distortion, so it gives only the clipping knee. `make thd-points` runs the thd bench on the circuit at tt and 3.0 V at 0.5 to 2.8 Vpp, one run at a time, and records THD against amplitude in doc/thd-points.csv, which doc/thd.png sets beside the model's curves. A run that stops on a too small timestep is recorded with the time at which it stopped, and the curve marks its amplitude with a dotted line. The largest amplitude on a 0.1 Vpp grid that holds -40 dBc is 2.5 Vpp at tt, 2.6 at ss_cold and ff_cold and 2.2 at ss_hot and ff_hot, against 2.49, 2.59, 2.59, 2.20 and 2.29 Vpp in the same order from the swing bench at 1 kHz on the transistors. The search on the model trims every start current at code 16 between 240 and 622 µA into 368 to 432 µA at every corner, and ends on 396.0 to 407.0 µA wherever it stops on codes 1 to 30. doc/loop.png (`make plots`) shows the loop gain of the ac bench from its Newton operating point.
 
 ## Logic
 

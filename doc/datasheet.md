@@ -102,7 +102,7 @@ At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the 
 
 ## Curves
 
-The loop gain is from the ac bench at each corner with the output stage extracted (`make plots`). THD against amplitude sets the model at every corner at VDD 3.0 V (`make model-thd`) beside points of the thd bench on the transistors at tt, VDD 3.0 V and 5 kHz, on the schematic with the output stage extracted (`make thd-points`, recorded in doc/thd-points.csv). The model carries rail clipping and slew but not the output stage's crossover distortion, so its curves give only the clipping knee and lie at a numerical floor below it, and the points alone show the circuit's distortion. A dotted line marks an amplitude whose run stopped on a too small timestep. I_Q against code shows the code sweep of the extracted output stage with the model's fitted law (`make model-trim`). The layout picture is from `make picture` on the present drawing. The three curves were made again on the circuit with the sense path at rest.
+The loop gain is from the ac bench at each corner with the output stage extracted (`make plots`). The THD curve shows the model at every corner at VDD 3.0 V (`make model-thd`) beside points of the thd bench on the transistors at tt, VDD 3.0 V and 5 kHz, on the schematic with the output stage extracted (`make thd-points`, recorded in doc/thd-points.csv). The model carries rail clipping and slew but not the output stage's crossover distortion, so its curves give only the clipping knee and lie at a numerical floor below it, and the points alone show the circuit's distortion. A dotted line marks an amplitude whose run stopped on a too small timestep. I_Q against code shows the code sweep of the extracted output stage with the model's fitted law (`make model-trim`). The layout picture is from `make picture` on the present drawing. The three curves were made again on the circuit with the sense path at rest.
 
 ![Loop gain and phase](loop.png)
 
