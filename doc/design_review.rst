@@ -153,7 +153,7 @@ The plan review also found that the clamp devices add tens of fF and nA to the o
 Third round
 -----------
 
-Cases T2 to T5, T14 to T16, H2 and H3 come from the third round of the MINAB plan review, which ran the signed-off IP outside the conditions of its benches. The other cases of that round (the drawn core's current paths, the checks and documents, power-down) belong to later work. Figures marked extracted come from ``signoff run signoff/minab.toml`` at commit 79929ac, with the output stage extracted from its layout and the other blocks from their schematics, and figures of block benches from ``signoff sim`` at each corner. No limit was eased.
+Cases T2 to T5, T9 to T16, H2 and H3 come from the third round of the MINAB plan review, which ran the signed-off IP outside the conditions of its benches. The other cases of that round (the drawn core's current paths, power-down) belong to later work. Figures marked extracted come from ``signoff run signoff/minab.toml`` at commit 79929ac for T2 to T5 and T14 to T16 and at commit 3e41d4d for T9 to T13, in their clean-clone CI runs, with the output stage extracted from its layout and the other blocks from their schematics, and figures of block benches from ``signoff sim`` at each corner. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +179,26 @@ Cases T2 to T5, T14 to T16, H2 and H3 come from the third round of the MINAB pla
      - The README stated section II's 1/2 (W/L)32/(W/L)3 I0, 852 uA for these devices, while the stage sets 20 (2 I6 - I9), 384 uA at code 16.
      - The README, the datasheet and the model state I32 = (W/L)32/(W/L)11 (2 I6 - I9) and derive it from section II's equation 1 with M11 in place of M13.
      - The stage bench prints the law, 360 uA, beside its code sweep. Code 13, where the follower runs at M10's density, reads 389.9 to 413.3 uA over the five corners, 8.3 to 14.8% above the law (signoff sim, extracted).
+   * - T9
+     - The logic bench passed all 143 checks with READY ignored during the 8-cycle wait, which lost up to 8 us of settling after the clamps released, and its checks passed on an unknown.
+     - The bench holds CMP high while READY is low, dips READY inside the wait, and checks in the late and both dip cases that DONE comes at least 29 cycles after READY's last rise. Every check compares with ``===``, so an unknown fails it. The planted fault ready_ignored_in_wait is that mutant.
+     - logic_bench, 152 checks without a failure. The fault fails it with DONE 28.1, 22.4 and 24.0 us after READY's last rise, caught in the CI run.
+   * - T10
+     - The model's gm was taken as the gain at 100 kHz times 2 pi f C_D, so C_D cancelled and C_D at 0.5, 1 and 2 times gave the same model unity-gain frequency. The model's slew was compared with nothing.
+     - The input bench reads gm as the pair's current into its output node held at its operating point, so the plates' C_D enters the model, and the closed loop takes half a volt down, then 1 V up and 1 V down about mid supply, on the transistors and on the model. A test moves the model's unity-gain frequency with C_D at 0.5 and 2 times.
+     - model_ugf 0.30 to 1.65% and model_slew 4.41 to 6.16% over the five corners, extracted. The transistors' 10 to 90% times are 0.42 to 0.64 us (signoff sim of the model bench at each corner).
+   * - T11
+     - Hold slack was 0.116 ns on a bare synchroniser hop at the fast corner, with no clock uncertainty in the constraints.
+     - The constraints give the clock 5 ns of setup and 0.2 ns of hold uncertainty, and repair keeps its hold margin of 0.1 ns beyond them.
+     - logic_hold 0.108 ns and logic_setup 793.6 ns after the uncertainty, with 30 hold buffers placed at clock tree synthesis in the CI run's flow.
+   * - T12
+     - The calibration time of 31 to 33 us was measured with EN raised during a 5 us ramp, which the power-up rules forbid, and the datasheet labelled it READY high. The stated order was timed nowhere.
+     - The supply benches raise EN 2 us after VDD has reached 3.0 or 3.6 V, and their rows calibration_time_settled_low and calibration_time_settled_high time the search. The datasheet and the README name the order of each timing figure.
+     - 29.0 us at 3.0 V and at 3.6 V at every corner, extracted, against 31.0 to 33.0 us for the specification's row in the ramp.
+   * - T13
+     - Offset, PSRR and pre-trim rows were labelled extracted though schematic blocks set them, and the THD curve plotted a floor of -133 dBc as distortion.
+     - Those rows, the loop's rows and noise are labelled schematic, output stage extracted. The floor was the THD measurement's resampling grid, one point a period too many, and not the print precision. The grid now falls on the samples, the model prints 17 digits, and ``make thd-points`` overlays the transistors' THD at 0.5 to 2.8 Vpp.
+     - The model's floor now lies near -295 dBc and its curve gives only the clipping knee. The transistors read -103.2 dBc at 0.5 Vpp to -87.6 dBc at 2.2 Vpp at tt and 3.0 V in the recorded ``make thd-points``, extracted, and the run at 2.4 Vpp stopped on a too small timestep (see the note on THD near clipping). The THD row reads 0.5 to 0.6 dB lower with the corrected grid, -96.6 to -94.2 dBc, extracted.
    * - T14
      - Supply rejection was measured from VDD alone. From VSS it read 57 to 63 dB at 1 kHz.
      - The psrr_vss bench moves VSS and VSSO together against the board's ground, with REF, the source and the load on the board. Raising it belongs to the redrawn input stage.

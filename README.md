@@ -105,15 +105,15 @@ rtl/minab_trim.sv holds two-register synchronisers for EN, READY and CMP, an 8-c
 
 | Check | File | What it does |
 |---|---|---|
-| logic bench | benches/logic_bench.sv | around the model's current law at typical, a start current for each of the 32 codes, an EN glitch during the search, a short EN pulse while idle, a 0.3 µs READY dip, READY late, the clock stopped after DONE, a READY dip after DONE, EN low and high again after DONE, and EN low without a clock, printing its failures |
+| logic bench | benches/logic_bench.sv | around the model's current law at typical, a start current for each of the 32 codes, an EN glitch during the search, a short EN pulse while idle, a 0.3 µs READY dip during the search and one in the wait, READY late (in those three cases DONE must come at least 29 cycles after READY's last rise), the clock stopped after DONE, a READY dip after DONE, EN low and high again after DONE, and EN low without a clock, with CMP high while READY is low and every check failing on an unknown, printing its failures |
 | reset test | benches/reset_test.sv | Icarus from unknown registers, counts unknown or floating outputs after EN low, with the clock running, with READY low and with READY floating |
-| flow | flow/run.sh | the stock OpenROAD flow on sg13g2_stdcell at a 1 µs clock with a 5% derate, repaired at its slow and fast corners, then route violations and the worst setup and hold slack of both corners from the routed parasitics |
+| flow | flow/run.sh | the stock OpenROAD flow on sg13g2_stdcell at a 1 µs clock with a 5% derate and 5 ns of setup and 0.2 ns of hold uncertainty, hold repaired to 0.1 ns beyond it at its slow and fast corners, then route violations and the worst setup and hold slack of both corners from the routed parasitics |
 
 The flow stops before its lvs target, which fails as installed, and says so. `make flow` runs it into build/flow.
 
 ## Results
 
-Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 3d61ce9, and the run of commit ef30bb2, whose decks add the supply ramps' corners, gave the same figures to the precision printed. Both ran at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model row compares the model, with block figures taken at the corner, against the same extracted circuit, and its figures come from `signoff sim signoff/minab.toml model` at each corner on the same netlists, with gm measured on its own. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 3e41d4d. It ran at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model rows compare the model, with block figures taken at the corner and gm measured on its own, against the same circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -123,13 +123,15 @@ Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `s
 | Quiescent current after calibration, worse device (µA) | 368 to 432 | 409.0 | 405.9 | 400.3 | 410.7 | 399.5 |
 | Same, 10 mismatch samples, least to greatest (µA) | 368 to 432 | 388.4 to 412.5 | 392.7 to 411.9 | 390.6 to 410.9 | 389.2 to 411.5 | 390.9 to 412.7 |
 | Calibration time from EN raised during a 5 µs supply ramp (µs) | ≤ 40 | 32.0 | 33.0 | 33.0 | 31.0 | 31.0 |
-| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -94.6 | -93.7 | -95.3 | -95.2 | -96.0 |
+| THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -95.1 | -94.2 | -95.8 | -95.7 | -96.6 |
 | Swing at -40 dBc, 1 kHz, VDD 3.0 V (Vpp) | ≥ 2.0 | 2.49 | 2.59 | 2.20 | 2.59 | 2.29 |
 | Output noise at 10 kHz (nV/√Hz) | ≤ 60 | 36.4 | 31.0 | 46.9 | 29.2 | 44.5 |
 | Supply current after calibration (mA) | ≤ 1.6 | 0.875 | | | | |
 | Phase margin of the output-stage loops, worst of idle and ±3.3 mA (°) | ≥ 45 | 59.8 | 53.0 | 63.1 | 50.8 | 63.3 |
-| VDD current with IREF missing, over the last of 10 ms (mA) | ≤ 0.1 | 0.0033 | 0.0028 | 0.0027 | 0.0041 | 0.0040 |
 | Unity-gain frequency of the model against the transistors (%) | ≤ 15 | 0.30 | 0.78 | 1.14 | 1.65 | 1.42 |
+| Slew rate of the model against the transistors, 1 V steps, worse edge (%) | ≤ 15 | 5.41 | 5.74 | 6.16 | 4.41 | 4.95 |
+| Calibration time from EN raised 2 µs after VDD has reached 3.0 V, and 3.6 V (µs) | ≤ 40 | 29.0, 29.0 | 29.0, 29.0 | 29.0, 29.0 | 29.0, 29.0 | 29.0, 29.0 |
+| VDD current with IREF missing, over the last of 10 ms (mA) | ≤ 0.1 | 0.0033 | 0.0028 | 0.0027 | 0.0041 | 0.0040 |
 | Quiescent current trimmed at VDD 3.0 V and read at 3.6 V (µA) | 368 to 432 | 415.4 | 421.2 | 411.6 | 420.9 | 410.0 |
 | Quiescent current trimmed at VDD 3.6 V and read at 3.0 V (µA) | 368 to 432 | 392.0 | 385.9 | 389.8 | 396.3 | 389.1 |
 | Larger of M31's and M32's currents while READY is low, slow VDD and IREF ramps (µA) | ≤ 10 | 3.1 | 3.3 | 2.9 | 2.8 | 2.4 |
@@ -141,11 +143,11 @@ Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `s
 
 Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 12 to 18 at tt, 10 to 17 at ss_cold, 12 to 16 at ss_hot, 13 to 20 at ff_cold and 13 to 18 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. At 100 fixed-seed samples at ss_cold and at ff_cold (`make mismatch`, recorded in doc/mismatch.rst with its run), every sample ran through and trimmed to 385.2 to 431.0 µA on codes 8 to 20, with a sigma of 1.85 and 1.97% and a pre-trim spread of 5.46 and 5.67%. After DONE the cal bench reads SENSE at VDD at every corner and 0.3 pA (ss_cold) to 2.5 nA (ff_hot) through the sense switch, so the sense path rests. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, and 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.9 µs after READY returns. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
 
-The transistors' loop crosses unity gain at 0.64 MHz (ss_hot) to 1.27 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 148 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 799.2 ns and a worst hold slack of 0.116 ns over its slow and fast corners. The small-signal benches (ac, noise, psrr, psrr_vss and offset) take their operating point from Newton at the resting equilibrium, and no run of the sign-off fell back to ngspice's transient operating point. The five planted faults are all caught, the C_D fault with a phase margin at every corner.
+The transistors' loop crosses unity gain at 0.64 MHz (ss_hot) to 1.27 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 152 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 793.6 ns and a worst hold slack of 0.108 ns over its slow and fast corners, both after the clock's uncertainty. The small-signal benches (ac, noise, psrr, psrr_vss and offset) take their operating point from Newton at the resting equilibrium, and no run of the sign-off fell back to ngspice's transient operating point. The six planted faults are all caught, the C_D fault with a phase margin at every corner and the wait that ignores READY by three failures of the logic bench. The calibration times name the order of power-up in which they were run: the specification's row raises EN during the 5 µs supply ramp, which the power-up rules forbid, and the two supply rows raise it 2 µs after VDD has reached 3.0 or 3.6 V, the order that they state.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best, and .ci/run prints the list at its end whatever the verdict. The rows there are the project's own: power_down names the power-down pin of the specification's later work, psrr_vss the stretch row on VSS rejection, which the sign-off prints as missed, and iq_supply_change the trim budget's term for the supply, which the stage bench reads above its 1%.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with d_cosim), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. The model records and the datasheet's curves also need matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key of the sign-off holds the verdict at SIGNOFF OPEN at best, and .ci/run prints the list at its end whatever the verdict. The rows there are the project's own: power_down names the power-down pin of the specification's later work, psrr_vss the stretch row on VSS rejection, which the sign-off prints as missed, iq_supply_change the trim budget's term for the supply, which the stage bench reads above its 1%, and ci_time the time of the clean-clone CI run, over its aim of 30 minutes on the present machine.
 
 | Command | What it does |
 |---|---|
@@ -161,29 +163,29 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout, calls `make test` and prints the open items of signoff/pending. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit ef30bb2) took 25.1 minutes and ended SIGNOFF PASS for both the drawn core and minab. Of that, the drawn core's configuration took 92 s of wall time, the specification's and the project's rows 1197 s and the five planted faults 116 s. The rows simulated 9,266 s in all, against a budget of 10,800 s, and the flow ran 80 s. No deck took more than 220 s at one corner.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout, calls `make test` and prints the open items of signoff/pending. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 3e41d4d) took 41.5 minutes and ended SIGNOFF PASS for both the drawn core and minab. Of that, the drawn core's configuration took 147 s of wall time, the specification's and the project's rows 2129 s and the six planted faults 199 s. The rows simulated 16,576 s in all, against a budget of 10,800 s, and the flow ran 111 s. The time is over the aim of 30 minutes and stays in signoff/pending. The machine that ran it is slower than the one of the earlier runs: the cal deck, unchanged since the run of commit ef30bb2, simulated 8,320 s over its 55 runs against 4,503 s there, when the whole run took 25.1 minutes, and the other decks but the model bench that simulated more than 100 s in all took 1.55 to 2.06 times as long.
 
 | Bench | Runs | Simulation (s) | Longest run (s) |
 |---|---|---|---|
-| cal | 55 | 4503 | 98 |
-| swing | 5 | 1000 | 220 |
-| top | 5 | 582 | 131 |
-| model | 5 | 476 | 122 |
-| thd | 5 | 474 | 109 |
-| supply_rise | 5 | 458 | 106 |
-| supply_fall | 5 | 455 | 101 |
-| noref | 5 | 392 | 92 |
-| loop | 5 | 333 | 75 |
-| partial_bias | 5 | 275 | 66 |
-| dip | 1 | 132 | 132 |
-| ramp | 1 | 85 | 85 |
-| offset | 10 | 28 | 4 |
-| ac | 5 | 27 | 12 |
-| psrr | 5 | 18 | 7 |
-| noise | 5 | 16 | 7 |
-| psrr_vss | 5 | 14 | 4 |
+| cal | 55 | 8320 | 200 |
+| swing | 5 | 1766 | 394 |
+| top | 5 | 1198 | 256 |
+| model | 5 | 832 | 203 |
+| thd | 5 | 779 | 182 |
+| supply_rise | 5 | 758 | 180 |
+| noref | 5 | 742 | 171 |
+| supply_fall | 5 | 705 | 163 |
+| loop | 5 | 546 | 124 |
+| partial_bias | 5 | 429 | 105 |
+| dip | 1 | 214 | 214 |
+| ramp | 1 | 146 | 146 |
+| ac | 5 | 44 | 23 |
+| offset | 10 | 36 | 6 |
+| psrr | 5 | 24 | 11 |
+| noise | 5 | 20 | 8 |
+| psrr_vss | 5 | 17 | 5 |
 
-Each figure is the time from a run folder's netlist to its log's last write, single-threaded, with up to eight runs at once. The decks that co-simulate the trim logic run at the trtol of 1 that ngspice sets for an XSPICE device, which costs about twice the timepoints at each clock edge, since at 7 nine of the cal deck's 55 runs stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation). The 5 µs supply ramps of the whole-circuit decks have corners 0.25 µs apart up to 0.3 of their end, where ngspice restarts its step, since a 0.5 µs step across the hv devices' wake stopped about one run in a hundred at ff_cold (see the note on the supply's wake). The earlier runs took 24.2 minutes (commit 3d61ce9), 43.5 minutes (commit 79929ac) and 41.2 minutes (commit 74bfe20). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
+Each figure is the time from a run folder's netlist to its log's last write (for the model bench, from its folder's first file to its last), single-threaded, with up to eight runs at once. The decks that co-simulate the trim logic run at the trtol of 1 that ngspice sets for an XSPICE device, which costs about twice the timepoints at each clock edge, since at 7 nine of the cal deck's 55 runs stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation). The 5 µs supply ramps of the whole-circuit decks have corners 0.25 µs apart up to 0.3 of their end, where ngspice restarts its step, since a 0.5 µs step across the hv devices' wake stopped about one run in a hundred at ff_cold (see the note on the supply's wake). The earlier runs took 25.1 minutes (commit ef30bb2), 24.2 minutes (commit 3d61ce9), 43.5 minutes (commit 79929ac) and 41.2 minutes (commit 74bfe20). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 

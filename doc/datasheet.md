@@ -62,7 +62,7 @@ where the follower runs at M10's density, at code 13. With 22 µA in each load t
 
 ## Characteristics
 
-Figures marked extracted or schematic, output stage extracted come from the clean-clone CI run of commit 3d61ce9 (`signoff run signoff/minab.toml`), whose figures the run of commit ef30bb2 repeated to the precision printed, except the rows that name `make mismatch`, which come from that record at commit ef30bb2 on the same netlists. Both simulate the whole circuit with the output stage from its extracted layout and the other blocks from their schematics. Extracted marks a figure that the drawn output stage sets, and schematic, output stage extracted a figure that the input stage, the bias or the feedback resistors set, so that the drawing of those blocks may still move it. Figures marked model come from `make model-thd` and `make model-trim`, figures marked stage bench from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
+Figures marked extracted or schematic, output stage extracted come from the clean-clone CI run of commit 3e41d4d (`signoff run signoff/minab.toml`), except the rows that name `make mismatch`, which come from that record at commit ef30bb2 on the same netlists. Both simulate the whole circuit with the output stage from its extracted layout and the other blocks from their schematics. Extracted marks a figure that the drawn output stage sets, and schematic, output stage extracted a figure that the input stage, the bias or the feedback resistors set, so that the drawing of those blocks may still move it. Figures marked model come from `make model-thd` and `make model-trim`, and the model's agreement with the transistors from the model bench in the same CI run. Figures marked stage bench come from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Figures marked extracted or schematic, output stage extracted come from the clea
 | Loop unity-gain frequency | | 0.64 | 0.92 | 1.27 | MHz | schematic, output stage extracted |
 | Phase margin | | 75.0 | 77.5 | 79.6 | ° | schematic, output stage extracted |
 | Open-loop DC gain | | 103.5 | 105.7 | 107.1 | dB | schematic, output stage extracted |
-| THD | 1.6 Vpp at 5 kHz, VDD 3.0 V | -96.0 | -94.6 | -93.7 | dBc | extracted |
+| THD | 1.6 Vpp at 5 kHz, VDD 3.0 V | -96.6 | -95.1 | -94.2 | dBc | extracted |
 | Output swing | THD -40 dBc at 1 kHz, VDD 3.0 V | 2.20 | 2.49 | 2.59 | Vpp | extracted |
 | Output swing | THD -40 dBc at 5 kHz, VDD 3.0 V | 2.2 | 2.5 | 2.6 | Vpp | model |
 | Output noise | 10 kHz | 29.2 | 36.4 | 46.9 | nV/√Hz | schematic, output stage extracted |
@@ -87,14 +87,16 @@ Figures marked extracted or schematic, output stage extracted come from the clea
 | Pre-trim spread, sigma over mean | 100 samples at ss_cold and at ff_cold, `make mismatch` | 5.46 | | 5.67 | % | schematic, output stage extracted |
 | Current law error | code 13 against 20 · (2·I6 − I9) | 8.3 | 11.8 | 14.8 | % | stage bench |
 | Trim range | start current at code 16 that the search brings into 368 to 432 µA at every corner | 240 | | 622 | µA | model |
-| Calibration time | EN to DONE, EN raised during a 5 µs supply ramp | 31.0 | 32.0 | 33.0 | µs | extracted |
+| Calibration time | EN to DONE, EN raised 2 µs after VDD has reached 3.0 V or 3.6 V | 29.0 | 29.0 | 29.0 | µs | extracted |
+| Calibration time | EN to DONE, EN raised during a 5 µs supply ramp, against the power-up rules | 31.0 | 32.0 | 33.0 | µs | extracted |
 | Supply current | after calibration, VDD and VDDD, sense path at rest | | 0.875 | | mA | extracted |
 | VDD current with IREF missing | EN high, over the last of 10 ms | 0.0027 | 0.0033 | 0.0041 | mA | extracted |
 | Output-device current while READY is low | 1 ms VDD ramp, then a 100 µs IREF ramp at 3.6 V | 2.4 | 3.1 | 3.3 | µA | extracted |
 | READY threshold, rising VDD | IREF present | 2.50 | 2.68 | 2.85 | V | schematic |
 | READY threshold, falling VDD | IREF present | 2.20 | 2.35 | 2.49 | V | schematic |
 | Output-stage loop margin | worst of idle and ±3.3 mA | 50.8 | 59.8 | 63.3 | ° | extracted |
-| Model unity-gain frequency against the transistors | | 0.30 | 0.30 | 1.65 | % | model |
+| Model unity-gain frequency against the transistors | gm measured on its own | 0.30 | 0.30 | 1.65 | % | model |
+| Model slew rate against the transistors | 1 V closed-loop input steps, worse edge | 4.41 | 5.41 | 6.16 | % | model |
 | Trim logic setup slack | 1 MHz, 5% derate, 5 ns setup uncertainty, worst of slow and fast | 793.6 | | | ns | flow |
 | Trim logic hold slack | 1 MHz, 5% derate, 0.2 ns hold uncertainty, repaired to 0.1 ns, worst of slow and fast | 0.108 | | | ns | flow |
 
