@@ -186,7 +186,7 @@ Cases T2 to T5, T9 to T16, H2 and H3 come from the third round of the MINAB plan
    * - T10
      - The model's gm was taken as the gain at 100 kHz times 2 pi f C_D, so C_D cancelled and C_D at 0.5, 1 and 2 times gave the same model unity-gain frequency. The model's slew was compared with nothing.
      - The input bench reads gm as the pair's current into its output node held at its operating point, so the plates' C_D enters the model, and the closed loop takes half a volt down, then 1 V up and 1 V down about mid supply, on the transistors and on the model. A test moves the model's unity-gain frequency with C_D at 0.5 and 2 times.
-     - model_ugf 0.30 to 1.65% and model_slew 4.41 to 6.16% over the five corners, extracted. The transistors' 10 to 90% times are 0.42 to 0.64 us (signoff sim of the model bench at each corner).
+     - model_ugf 0.30 to 1.65% and model_slew 4.41 to 6.16% over the five corners, extracted. The transistors' 10 to 90% times are 0.42 to 0.64 us (signoff sim of the model bench at each corner, output stage extracted).
    * - T11
      - Hold slack was 0.116 ns on a bare synchroniser hop at the fast corner, with no clock uncertainty in the constraints.
      - The constraints give the clock 5 ns of setup and 0.2 ns of hold uncertainty, and repair keeps its hold margin of 0.1 ns beyond them.
