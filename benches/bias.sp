@@ -17,7 +17,7 @@ vbiasin biasin 0 {vdd - 1.0}
 vbiascmp biascmp 0 {vdd - 1.0}
 vsense icmp 0 {vdd/2}
 
-xdut vdd 0 iref ready tailin tailn tailp biasin biascmp icmp bias
+xdut vdd 0 iref ready tailin tailn tailp biasin biascmp icmp 0 vdd hold holdb bias
 cready ready 0 20f
 
 * slow supply ramp, up then down, with the outputs on resistors near their working voltages
@@ -29,7 +29,7 @@ rtailpr vddramp tailpr 25k
 rbiasinr vddramp biasinr 100k
 rbiascmpr vddramp biascmpr 100k
 rsenser icmpr 0 75k
-xramp vddramp 0 irefr readyr tailinr tailnr tailpr biasinr biascmpr icmpr bias
+xramp vddramp 0 irefr readyr tailinr tailnr tailpr biasinr biascmpr icmpr 0 vddramp holdr holdbr bias
 creadyr readyr 0 20f
 
 * reference pin open
@@ -40,7 +40,7 @@ vtailpo tailpo 0 {vdd/2 - 1.0}
 vbiasino biasino 0 {vdd - 1.0}
 vbiascmpo biascmpo 0 {vdd - 1.0}
 vsenseo icmpo 0 {vdd/2}
-xopen vddo 0 irefo readyo tailino tailno tailpo biasino biascmpo icmpo bias
+xopen vddo 0 irefo readyo tailino tailno tailpo biasino biascmpo icmpo 0 vddo holdo holdbo bias
 creadyo readyo 0 20f
 
 * the open pin's leakage, to VDD where the unloaded reference diode leaves it

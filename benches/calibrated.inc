@@ -7,4 +7,7 @@ vmid MID 0 {vdd/2}
 rref MID REF 100
 vload LOADMID 0 {vdd/2}
 
+* awake throughout
+vpowerdown POWERDOWNSOURCE 0 0
+
 .include benches/whole.inc

@@ -22,7 +22,8 @@ ibiasref 0 biasref 10u
 xbiasref biasref biasref 0 0 sg13_hv_nmos w=20u l=4u ng=4
 xbias bias biasref 0 0 sg13_hv_nmos w=20u l=4u ng=4
 
-xdut vdd 0 inp inn out tail bias input_stage
+* line gate open and first stage free, as once the output stage has taken over
+xdut vdd 0 inp inn out tail bias out 0 vdd input_stage
 
 * the output stage's error amplifier gates
 cload out 0 2p

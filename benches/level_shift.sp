@@ -18,6 +18,7 @@ XBUF2 D2 CODEBUF VDDD 0 sg13g2_buf_1
 XBUF1 D1 CODEBUF VDDD 0 sg13g2_buf_1
 XBUF0 D0 CODEBUF VDDD 0 sg13g2_buf_1
 XBUFDONE DONE CODEBUF VDDD 0 sg13g2_buf_1
+XBUFPD PDIN CODEBUF VDDD 0 sg13g2_buf_1
 
 * comparator and ready outputs at VDD level
 vdown DOWNIN 0 pulse(0 {vdd} 100n 5n 5n 900n 2u)
@@ -25,7 +26,7 @@ rcmp DOWNIN CMPIN 50
 rready DOWNIN READYIN 50
 
 XDUT VDD 0 VDDDSHIFT D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0
-+ CMPIN CMPOUT READYIN READYOUT DONE SENSEON level_shift
++ CMPIN CMPOUT READYIN READYOUT DONE SENSEON PDIN SLEEP AWAKE level_shift
 
 * K array switch gates, 0.3 pF at bit 4 halving down to bit 0
 ctn4 TN4 0 300f
@@ -42,6 +43,10 @@ ctp0 TP0 0 18.75f
 * sense switch and the comparator's cuts
 csenseon SENSEON 0 60f
 
+* the bias block's sleep switches
+csleep SLEEP 0 60f
+cawake AWAKE 0 60f
+
 * stdcell inputs of the logic
 XLOADCMP CMPLOAD CMPOUT VDDD 0 sg13g2_buf_1
 XLOADREADY READYLOAD READYOUT VDDD 0 sg13g2_buf_1
@@ -52,9 +57,9 @@ creadywire READYOUT 0 3f $ wire load estimate
 vvddmissing VDDMISSING 0 0
 vvddlow VDDLOW 0 0.5
 XMISSING VDDMISSING 0 VDDD 0 0 0 0 0 TNM4 TNM3 TNM2 TNM1 TNM0 TPM4 TPM3 TPM2 TPM1 TPM0
-+ 0 CMPMISSING 0 READYMISSING 0 SENSEONMISSING level_shift
++ 0 CMPMISSING 0 READYMISSING 0 SENSEONMISSING 0 SLEEPMISSING AWAKEMISSING level_shift
 XLOW VDDLOW 0 VDDD 0 0 0 0 0 TNL4 TNL3 TNL2 TNL1 TNL0 TPL4 TPL3 TPL2 TPL1 TPL0
-+ 0 CMPLOW 0 READYLOW 0 SENSEONLOW level_shift
++ 0 CMPLOW 0 READYLOW 0 SENSEONLOW 0 SLEEPLOW AWAKELOW level_shift
 XLOADMISSING READYMISSINGLOAD READYMISSING VDDD 0 sg13g2_buf_1
 XLOADLOW READYLOWLOAD READYLOW VDDD 0 sg13g2_buf_1
 

@@ -41,6 +41,11 @@
 .nodeset v(xdut.xbias.supplytap)={vdd/2-0.21} v(xdut.xbias.detectb)=0 v(xdut.xbias.delay)={vdd}
 .nodeset v(xdut.xbias.delaysource)={vdd} v(xdut.xbias.readysource)={vdd}
 
+* awake, with the line gate open and the first stage free
+.nodeset v(xdut.xbias.refgate)={vdd-1.0} v(xdut.xbias.norsleep)={vdd} v(xdut.xbias.dividefoot)=0
+.nodeset v(xdut.xbias.holddelay)={vdd} v(xdut.hold)=0 v(xdut.holdb)={vdd}
+.nodeset v(xdut.sleep)=0 v(xdut.awake)={vdd}
+
 * level shifters
 .nodeset v(xdut.xshift.xdownready.inb)=0 v(xdut.xshift.xdownready.inlogic)=0 v(xdut.xshift.xdownready.pullup)={vddd}
 .nodeset v(xdut.xshift.xup0.dn)={vddd} v(xdut.xshift.xup0.na)={vdd} v(xdut.xshift.xup0.nb)=0
@@ -48,6 +53,7 @@
 .nodeset v(xdut.xshift.xup2.dn)={vddd} v(xdut.xshift.xup2.na)={vdd} v(xdut.xshift.xup2.nb)=0
 .nodeset v(xdut.xshift.xup3.dn)={vddd} v(xdut.xshift.xup3.na)={vdd} v(xdut.xshift.xup3.nb)=0
 .nodeset v(xdut.xshift.xup4.dn)=0 v(xdut.xshift.xup4.na)=0 v(xdut.xshift.xup4.nb)={vdd}
+.nodeset v(xdut.xshift.xuppd.dn)={vddd} v(xdut.xshift.xuppd.na)={vdd} v(xdut.xshift.xuppd.nb)=0
 
 * sense path, at rest, or searching with DONE low where a deck sets searching=1
 .param searching=0 resting={1-searching}

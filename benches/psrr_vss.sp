@@ -36,7 +36,10 @@ vcode0 D0 CHIPGROUND 0
 * trim frozen, so the sense path rests
 vdone DONE VDDD 0
 
-xdut VDD CHIPGROUND CHIPGROUND VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY minab_analog
+* awake, PD low on the IP's ground
+vpowerdown PD CHIPGROUND 0
+
+xdut VDD CHIPGROUND CHIPGROUND VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY PD minab_analog
 
 * logic input loads on the IP's ground
 ccompare CMP CHIPGROUND 5f

@@ -59,6 +59,32 @@ module reset_test;
         #10;
         count("after EN low again");
 
+        // a sleep during a search on an unknown comparator, PD holding READY low with the clock stopped
+        en = 1'b1;
+        ready = 1'b1;
+        repeat (20) begin
+            #500 clk = 1'b1;
+            #500 clk = 1'b0;
+        end
+        ready = 1'b0;
+        #500;
+        en = 1'b0;
+        #10;
+        count("after EN low during a sleep, no clock");
+
+        repeat (3) begin
+            #500 clk = 1'b1;
+            #500 clk = 1'b0;
+        end
+        count("after the clock restarts during the sleep");
+
+        en = 1'b1;
+        repeat (5) begin
+            #500 clk = 1'b1;
+            #500 clk = 1'b0;
+        end
+        count("after EN high again during the sleep");
+
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown);
         $finish;

@@ -3,23 +3,26 @@ minab supply current of each block at the start code, searching and at rest
 .param supply_ac=0 input_ac=0
 .include benches/fixture.inc
 
+* awake
+vpowerdown PD 0 0
+
 * the blocks of minab_analog, each on its own supply branch
-.subckt minab_branches VDD VSS VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY
+.subckt minab_branches VDD VSS VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY PD
 vinput VDD VDDINPUT 0
 voutput VDD VDDOUTPUT 0
 vbias VDD VDDBIAS 0
 vcomparator VDD VDDCOMPARATOR 0
 vshift VDD VDDSHIFT 0
 xfeedback VIN SUM OUT VSS feedback
-xinput VDDINPUT VSS REF SUM VA TAILIN BIASIN input_stage
+xinput VDDINPUT VSS REF SUM VA TAILIN BIASIN OUT HOLD HOLDB input_stage
 xoutput VDDOUTPUT VSS VSSO VA OUT OUT SENSEDEVICE TAILN TAILP TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 READYA output_stage
-xbias VDDBIAS VSS IREF READYA TAILIN TAILN TAILP BIASIN BIASCMP SENSE bias
+xbias VDDBIAS VSS IREF READYA TAILIN TAILN TAILP BIASIN BIASCMP SENSE SLEEP AWAKE HOLD HOLDB bias
 xcomparator VDDCOMPARATOR VSS SENSE REF CMPA BIASCMP READYA SENSEON SENSEDEVICE comparator
-xshift VDDSHIFT VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPA CMP READYA READY DONE SENSEON level_shift
+xshift VDDSHIFT VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPA CMP READYA READY DONE SENSEON PD SLEEP AWAKE level_shift
 .ends minab_branches
 
 * named as in the fixed-code benches, so their nodesets apply
-xdut VDD 0 VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY minab_branches
+xdut VDD 0 VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY PD minab_branches
 ccompare CMP 0 5f
 cready READY 0 5f
 

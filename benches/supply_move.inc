@@ -26,6 +26,9 @@ rref MID REF 100
 vsource VSRC 0 pwl(0 0 {ramp_time} {supply_first/2} {move_start} {supply_first/2} {move_start + move_time} {supply_second/2})
 vload LOADMID 0 pwl(0 0 {ramp_time} {supply_first/2} {move_start} {supply_first/2} {move_start + move_time} {supply_second/2})
 
+* awake throughout
+vpowerdown POWERDOWNSOURCE 0 0
+
 .include benches/whole.inc
 
 .control

@@ -17,7 +17,9 @@ xclockbuffer CLK CLOCKSOURCE VDDD 0 sg13g2_buf_1
 venable ENABLESOURCE 0 pwl(0 0 {enable_time} 0 {enable_time + 5n} {vddd})
 xenablebuffer EN ENABLESOURCE VDDD 0 sg13g2_buf_1
 
-xdut VDD 0 VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0 minab
+xpowerdownbuffer PD POWERDOWNSOURCE VDDD 0 sg13g2_buf_1
+
+xdut VDD 0 VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0 PD minab
 
 * logic pin loads
 cdone DONE 0 10f

@@ -56,7 +56,7 @@ CWINLOGIC INLOGIC VSS 5f
 
 .ends level_shift_ready
 
-.subckt level_shift VDD VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPIN CMPOUT READYIN READYOUT DONEIN SENSEON
+.subckt level_shift VDD VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPIN CMPOUT READYIN READYOUT DONEIN SENSEON PDIN SLEEP AWAKE
 
 * trim code up to the K array
 XUP4 VDD VSS VDDD D4 TN4 TP4 level_shift_up
@@ -67,6 +67,9 @@ XUP0 VDD VSS VDDD D0 TN0 TP0 level_shift_up
 
 * sense path enable, the complement of DONE
 XUPDONE VDD VSS VDDD DONEIN DONEHIGH SENSEON level_shift_up
+
+* power-down, SLEEP follows PD and AWAKE is its complement
+XUPPD VDD VSS VDDD PDIN SLEEP AWAKE level_shift_up
 
 * comparator and ready flag down to the logic
 XDOWNCMP VDD VSS VDDD CMPIN CMPOUT level_shift_down

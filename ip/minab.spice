@@ -1,6 +1,6 @@
-.subckt minab VDD VSS VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0
+.subckt minab VDD VSS VSSO VDDD VIN REF OUT IREF CLK EN DONE CODE4 CODE3 CODE2 CODE1 CODE0 PD
 
-xanalog VDD VSS VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONEDRIVE CMP READY minab_analog
+xanalog VDD VSS VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONEDRIVE CMP READY PD minab_analog
 
 * trim logic
 * list d_cosim's vectors most significant bit first, which is how it maps them onto in[3:0] and out[5:0]

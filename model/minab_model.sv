@@ -12,9 +12,11 @@ module minab_input_model #(
     parameter real OUT_LOW     = -1.2,
     parameter real OUT_HIGH    = 1.2
 ) (
-    input  real plus,
-    input  real minus,
-    output real out
+    input  real  plus,
+    input  real  minus,
+    output real  out,
+    input  logic hold,
+    input  real  line
 );
 
     localparam real PI = 3.14159265358979;
@@ -46,6 +48,12 @@ module minab_input_model #(
         if (integrated < OUT_LOW) integrated = OUT_LOW;
 
         out = out + (integrated - out) * follow;
+
+        // the loop-hold gate ties the stage's output to the line
+        if (hold === 1'b1) begin
+            integrated = line;
+            out = line;
+        end
     end
 
 endmodule
@@ -55,29 +63,40 @@ module minab_output_model #(
     parameter real GAIN      = 0.98,
     parameter real POLE_HZ   = 10e6,
     parameter real CLIP_LOW  = -1.3,
-    parameter real CLIP_HIGH = 1.3
+    parameter real CLIP_HIGH = 1.3,
+    parameter real LOAD_TAU  = 43.7e-9
 ) (
     input  real in,
-    output real out
+    output real out,
+    input  real drive,
+    input  real rest
 );
 
     localparam real PI = 3.14159265358979;
 
     real follow;
+    real relax;
     real linear;
+    real driven;
+    real released;
 
     initial begin
         linear = 0.0;
         out = 0.0;
         follow = 1.0 - $exp(-2.0 * PI * POLE_HZ * STEP_NS * 1e-9);
+        relax = $exp(-STEP_NS * 1e-9 / LOAD_TAU);
     end
 
     // the stage's own loops as one pole, then the rails
     always #(STEP_NS) begin
         linear = linear + (GAIN * in - linear) * follow;
-        out = linear;
-        if (out > CLIP_HIGH) out = CLIP_HIGH;
-        if (out < CLIP_LOW) out = CLIP_LOW;
+        driven = linear;
+        if (driven > CLIP_HIGH) driven = CLIP_HIGH;
+        if (driven < CLIP_LOW) driven = CLIP_LOW;
+
+        // the load alone relaxes the line to rest, and the stage drives in proportion to its bias
+        released = rest + (out - rest) * relax;
+        out = drive * driven + (1.0 - drive) * released;
     end
 
 endmodule
@@ -105,44 +124,88 @@ endmodule
 
 // inverting unity gain about REF, voltages about mid supply
 module minab_model #(
-    parameter real STEP_NS   = 0.1,
-    parameter real GM        = 0.4e-3,
-    parameter real C_D       = 21e-12,
-    parameter real DC_GAIN   = 1e5,
-    parameter real TAIL      = 40e-6,
-    parameter real POLE2_HZ  = 20e6,
-    parameter real GAIN      = 0.98,
-    parameter real POLE_HZ   = 10e6,
-    parameter real CLIP_LOW  = -1.3,
-    parameter real CLIP_HIGH = 1.3,
-    parameter real R_IN      = 5e3,
-    parameter real R_F       = 5e3,
-    parameter real IQ_CODE16 = 376e-6,
-    parameter real EXPONENT  = 1.06,
-    parameter real CURVATURE = -0.42
+    parameter real STEP_NS    = 0.1,
+    parameter real GM         = 0.4e-3,
+    parameter real C_D        = 21e-12,
+    parameter real DC_GAIN    = 1e5,
+    parameter real TAIL       = 40e-6,
+    parameter real POLE2_HZ   = 20e6,
+    parameter real GAIN       = 0.98,
+    parameter real POLE_HZ    = 10e6,
+    parameter real CLIP_LOW   = -1.3,
+    parameter real CLIP_HIGH  = 1.3,
+    parameter real R_IN       = 5e3,
+    parameter real R_F        = 5e3,
+    parameter real IQ_CODE16  = 376e-6,
+    parameter real EXPONENT   = 1.06,
+    parameter real CURVATURE  = -0.42,
+    parameter real R_LOAD     = 300.0,
+    parameter real C_LOAD     = 150e-12,
+    parameter real WAKE_TAU   = 0.3e-6,
+    parameter real WAKE_DELAY = 1.3e-6,
+    parameter real HOLD_TIME  = 1e-6
 ) (
     input  real        vin,
     input  logic [4:0] code,
     output real        out,
-    output real        iq
+    output real        iq,
+    input  logic       pd
 );
+
+    localparam real STEP = STEP_NS * 1e-9;
 
     real sum;
     real va;
+    real rest;
+    real law;
+    real awake;
+    real since;
+    real late;
+    logic hold;
 
     // feedback divider
     always @(vin or out) sum = (vin * R_F + out * R_IN) / (R_IN + R_F);
+
+    // sleep and wake
+    // PD high clamps the output devices off at once. Once it falls, READY releases them after WAKE_DELAY,
+    // the bias settles as 1 - exp(-t / WAKE_TAU), and the loop hold stays closed for HOLD_TIME more.
+    initial begin
+        awake = 1.0;
+        since = WAKE_DELAY + HOLD_TIME;
+        hold = 1'b0;
+    end
+
+    always #(STEP_NS) begin
+        // where the load to mid supply and the feedback resistors to the input leave a released line
+        rest = vin * R_LOAD / (R_LOAD + R_IN + R_F);
+
+        if (pd !== 1'b0) begin
+            awake = 0.0;
+            since = 0.0;
+        end else if (since < WAKE_DELAY + HOLD_TIME) begin
+            since = since + STEP;
+            late = since - WAKE_DELAY;
+            if (late > STEP) late = STEP;
+            if (late > 0.0) awake = 1.0 - (1.0 - awake) * $exp(-late / WAKE_TAU);
+        end else if (awake < 1.0) begin
+            awake = 1.0 - (1.0 - awake) * $exp(-STEP / WAKE_TAU);
+        end
+        hold = since < WAKE_DELAY + HOLD_TIME;
+    end
 
     // let the input stage run a little past the output's rails, so the output clips first
     minab_input_model #(
         .STEP_NS(STEP_NS), .GM(GM), .C_D(C_D), .DC_GAIN(DC_GAIN), .TAIL(TAIL), .POLE2_HZ(POLE2_HZ),
         .OUT_LOW(CLIP_LOW / GAIN - 0.1), .OUT_HIGH(CLIP_HIGH / GAIN + 0.1)
-    ) input_stage (.plus(0.0), .minus(sum), .out(va));
+    ) input_stage (.plus(0.0), .minus(sum), .out(va), .hold(hold), .line(out));
 
     minab_output_model #(
-        .STEP_NS(STEP_NS), .GAIN(GAIN), .POLE_HZ(POLE_HZ), .CLIP_LOW(CLIP_LOW), .CLIP_HIGH(CLIP_HIGH)
-    ) output_stage (.in(va), .out(out));
+        .STEP_NS(STEP_NS), .GAIN(GAIN), .POLE_HZ(POLE_HZ), .CLIP_LOW(CLIP_LOW), .CLIP_HIGH(CLIP_HIGH),
+        .LOAD_TAU(C_LOAD * R_LOAD * (R_IN + R_F) / (R_LOAD + R_IN + R_F))
+    ) output_stage (.in(va), .out(out), .drive(awake), .rest(rest));
 
-    minab_quiescent_model #(.IQ_CODE16(IQ_CODE16), .EXPONENT(EXPONENT), .CURVATURE(CURVATURE)) quiescent (.code(code), .iq(iq));
+    minab_quiescent_model #(.IQ_CODE16(IQ_CODE16), .EXPONENT(EXPONENT), .CURVATURE(CURVATURE)) quiescent (.code(code), .iq(law));
+
+    assign iq = awake * law;
 
 endmodule

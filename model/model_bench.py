@@ -67,20 +67,31 @@ def inline(path):
 
 
 def plates(netlist):
-    """C_D's plates, the cap_cmim instances of input_stage, as copies on node plates."""
+    """C_D's plates, the cap_cmim instances of input_stage on its output and off its supplies, as copies on node
+    plates."""
     text = netlist.read_text().replace("\n+", " ")
     match = re.search(r"^\.subckt\s+input_stage\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise BenchError(f"{netlist}: no input_stage subcircuit")
+    header, *body = match.group(1).splitlines()
+    ports = header.split()
+    if len(ports) < 5:
+        raise BenchError(f"{netlist}: input_stage has {len(ports)} ports, no output among them")
+    supplies = {ports[0].lower(), ports[1].lower()}
+    output = ports[4].lower()
     copies = []
-    for line in match.group(1).splitlines():
-        if re.search(r"\bcap_cmim\b", line, re.IGNORECASE):
+    for line in body:
+        fields = line.split()
+        if len(fields) >= 4 and fields[3].lower() == "cap_cmim":
+            nodes = {fields[1].lower(), fields[2].lower()}
+            if output not in nodes or nodes & supplies:
+                continue
             size = re.findall(r"\b([wl])\s*=\s*(\S+)", line, re.IGNORECASE)
             if len(size) != 2:
                 raise BenchError(f"{netlist}: cap_cmim without w and l: {line.strip()}")
             copies.append(f"xplate{len(copies)} plates 0 cap_cmim " + " ".join(f"{key}={value}" for key, value in size))
     if not copies:
-        raise BenchError(f"{netlist}: input_stage has no cap_cmim")
+        raise BenchError(f"{netlist}: input_stage has no cap_cmim on its output")
     return copies
 
 
@@ -146,12 +157,12 @@ def model_ugf(parameters, work):
     return need(figures(simulate_model("ugf_bench", MODEL_SOURCES, overrides, work)), ["ugf_hz"], "model")["ugf_hz"]
 
 
-def record(path):
+def record(path, pairs=1):
     try:
-        ((time, value),) = read_wrdata(path)
+        found = read_wrdata(path, pairs)
     except MeasurementError as error:
         raise BenchError(str(error))
-    return time, value
+    return found[0] if pairs == 1 else found
 
 
 def model_step(parameters, work):
@@ -209,6 +220,53 @@ def edge(time, value, start, stop):
     share = (value[inside] - before) / height
     rise_time = crossing(time[inside], share, 0.9) - crossing(time[inside], share, 0.1)
     return 0.8 * abs(height) / rise_time, rise_time
+
+
+def falling_edge(time, value):
+    """Time at which a logic level that starts high crosses half its starting level."""
+    level = value[0] / 2
+    if not level > 0:
+        raise BenchError(f"PD starts at {value[0]:g} V, not high")
+    below = numpy.nonzero(value < level)[0]
+    if len(below) == 0:
+        raise BenchError("PD never falls")
+    index = below[0]
+    return float(time[index - 1] + (level - value[index - 1]) * (time[index] - time[index - 1])
+                 / (value[index] - value[index - 1]))
+
+
+def wake(path):
+    """M32's current from PD's fall: asleep and settled levels, and the delay and time constant of a first-order
+    rise through its 10 and 90% points of the settled value."""
+    (time, current), (pd_time, pd) = record(path, pairs=2)
+    fall = falling_edge(pd_time, pd)
+
+    before = time < fall
+    if numpy.count_nonzero(before) < 2:
+        raise BenchError(f"record starts at {time[0]:g} s, no sleep before PD's fall at {fall:g} s")
+    asleep = float(numpy.mean(current[before]))
+
+    # settled over the last tenth of the record after the fall, within 1% of the rise
+    stop = time[-1]
+    window = time >= stop - (stop - fall) / 10
+    if numpy.count_nonzero(window) < 5:
+        raise BenchError(f"{numpy.count_nonzero(window)} samples in the last tenth of the record, too few")
+    final = float(numpy.mean(current[window]))
+    rise = final - asleep
+    if not rise > 0:
+        raise BenchError(f"no rise of the current after PD's fall ({asleep:g} A asleep, {final:g} A at the end)")
+    if numpy.max(numpy.abs(current[window] - final)) > 0.01 * rise:
+        raise BenchError(f"the current has not settled from {stop - (stop - fall) / 10:g} to {stop:g} s")
+
+    after = time >= fall
+    share = (current[after] - asleep) / rise
+    t10 = crossing(time[after], share, 0.1)
+    t90 = crossing(time[after], share, 0.9)
+    tau = float(t90 - t10) / math.log(9)
+    delay = float(t10) - tau * math.log(10 / 9) - fall
+    if delay < 0:
+        raise BenchError(f"the rise starts {-delay:g} s before PD's fall")
+    return {"fall": fall, "asleep": asleep, "final": final, "tau": tau, "delay": delay}
 
 
 def slew_error(model, transistors):
@@ -280,11 +338,15 @@ def main(argv=None):
         output_figures = need(figures(run_deck(ROOT / "benches/model/output.sp", work, header, netlist)),
                               ["stage_gain", "stage_pole_hz", "clip_low_v", "clip_high_v"], "output bench")
         law = quiescent_law(run_deck(ROOT / "benches/model/codes.sp", work, header, netlist))
+        run_deck(ROOT / "benches/model/wake.sp", work, header, netlist)
+        woken = wake(work / "wake_current.txt")
 
         # the feedback resistors are two equal rppd, so their ratio holds at every corner
         model = parameters(input_figures, output_figures, law, beta=0.5)
         model["CLIP_LOW"] -= vdd / 2
         model["CLIP_HIGH"] -= vdd / 2
+        model["WAKE_TAU"] = woken["tau"]
+        model["WAKE_DELAY"] = woken["delay"]
 
         # what the stage integrates on at 100 kHz, C_D and all that lies across it, for the record
         integrating = model["GM"] / (2 * math.pi * 1e5 * input_figures["gain_100k"])
@@ -328,6 +390,10 @@ def main(argv=None):
     print(f"iq_exponent = {law[1]:.6g}")
     print(f"iq_curvature = {law[2]:.6g}")
     print(f"iq_law_error_pct = {law[3]:.6g}")
+    print(f"sleep_iq_ua = {woken['asleep'] * 1e6:.6g}")
+    print(f"wake_iq_ua = {woken['final'] * 1e6:.6g}")
+    print(f"wake_delay_us = {woken['delay'] * 1e6:.6g}")
+    print(f"wake_tau_us = {woken['tau'] * 1e6:.6g}")
     print(f"ugf_model_hz = {ugf_model:.6g}")
     print(f"ugf_transistors_hz = {ugf_transistors:.6g}")
     print(f"ugf_error_pct = {error_pct:.6g}")

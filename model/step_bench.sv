@@ -29,7 +29,7 @@ module step_bench;
     minab_model #(
         .STEP_NS(STEP_NS), .GM(GM), .C_D(C_D), .DC_GAIN(DC_GAIN), .TAIL(TAIL), .POLE2_HZ(POLE2_HZ),
         .GAIN(GAIN), .POLE_HZ(POLE_HZ), .CLIP_LOW(CLIP_LOW), .CLIP_HIGH(CLIP_HIGH), .R_IN(5050.0)
-    ) model (.vin(vin), .code(5'd16), .out(out), .iq(iq));
+    ) model (.vin(vin), .code(5'd16), .out(out), .iq(iq), .pd(1'b0));
 
     // half a step down, then a whole step up and a whole step down, as the transistor bench
     function automatic real ramp(input real time_ns, input real start_ns, input real from, input real to);

@@ -28,7 +28,7 @@ module thd_bench;
     minab_model #(
         .STEP_NS(STEP_NS), .GM(GM), .C_D(C_D), .DC_GAIN(DC_GAIN), .TAIL(TAIL), .POLE2_HZ(POLE2_HZ),
         .GAIN(GAIN), .POLE_HZ(POLE_HZ), .CLIP_LOW(CLIP_LOW), .CLIP_HIGH(CLIP_HIGH)
-    ) model (.vin(vin), .code(5'd16), .out(out), .iq(iq));
+    ) model (.vin(vin), .code(5'd16), .out(out), .iq(iq), .pd(1'b0));
 
     initial begin
         integer handle;

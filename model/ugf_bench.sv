@@ -25,9 +25,11 @@ module ugf_bench;
 
     minab_input_model #(
         .STEP_NS(STEP_NS), .GM(GM), .C_D(C_D), .DC_GAIN(DC_GAIN), .TAIL(TAIL), .POLE2_HZ(POLE2_HZ)
-    ) input_stage (.plus(0.0), .minus(drive), .out(va));
+    ) input_stage (.plus(0.0), .minus(drive), .out(va), .hold(1'b0), .line(0.0));
 
-    minab_output_model #(.STEP_NS(STEP_NS), .GAIN(GAIN), .POLE_HZ(POLE_HZ)) output_stage (.in(va), .out(out));
+    minab_output_model #(.STEP_NS(STEP_NS), .GAIN(GAIN), .POLE_HZ(POLE_HZ)) output_stage (
+        .in(va), .out(out), .drive(1.0), .rest(0.0)
+    );
 
     task automatic loop_gain(input real hertz, output real magnitude);
         real period_ns;

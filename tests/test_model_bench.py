@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 
 import pytest
@@ -32,6 +33,11 @@ def test_garbled_law_fails():
 def test_plates_of_input_stage_alone():
     copies = model_bench.plates(CASES / "netlist_plates.spice")
     assert copies == ["xplate0 plates 0 cap_cmim w=59u l=59u", "xplate1 plates 0 cap_cmim w=59u l=59u"]
+
+
+def test_plates_leave_out_capacitors_on_a_supply():
+    copies = model_bench.plates(CASES / "netlist_plates_start.spice")
+    assert copies == ["xplate0 plates 0 cap_cmim w=59u l=59u", "xplate1 plates 0 cap_cmim w=58u l=58u"]
 
 
 def test_no_plates_fails():
@@ -166,3 +172,84 @@ def test_slew_error_needs_every_edge():
         model_bench.slew_error({"fall": 1.6e6}, {"fall": 1.6e6, "rise": 1.5e6})
     with pytest.raises(BenchError, match="not above zero"):
         model_bench.slew_error({"fall": 1.6e6, "rise": 1.5e6}, {"fall": 1.6e6, "rise": 0.0})
+
+
+def test_known_wake():
+    # PD's half level falls between two 20 ns samples, so its time and the delay are read to within a sample
+    woken = model_bench.wake(CASES / "wake_known.txt")
+    assert woken["tau"] == pytest.approx(0.25e-6, rel=0.01)
+    assert woken["delay"] == pytest.approx(1.3e-6, abs=20e-9)
+    assert woken["fall"] == pytest.approx(2.0025e-6, abs=20e-9)
+    assert woken["final"] == pytest.approx(380e-6, rel=1e-6)
+    assert woken["asleep"] == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_unsettled_wake_fails():
+    with pytest.raises(BenchError, match="not settled"):
+        model_bench.wake(CASES / "wake_unsettled.txt")
+
+
+def test_garbled_wake_fails():
+    with pytest.raises(BenchError, match="not a numeric line"):
+        model_bench.wake(CASES / "wake_garbled.txt")
+
+
+def test_missing_wake_fails():
+    with pytest.raises(BenchError, match="cannot read"):
+        model_bench.wake(CASES / "absent.txt")
+
+
+def test_wake_without_rise_fails():
+    with pytest.raises(BenchError, match="no rise"):
+        model_bench.wake(CASES / "wake_flat.txt")
+
+
+def test_wake_needs_pd():
+    with pytest.raises(BenchError, match="need time and value pairs"):
+        model_bench.wake(CASES / "step_known.txt")
+
+
+WAKE_BENCH = """`timescale 1ns / 1fs
+module wake_bench;
+    real out;
+    real iq;
+    logic pd = 1'b1;
+    minab_model #(.STEP_NS(0.5), .WAKE_TAU(0.25e-6), .WAKE_DELAY(1.3e-6)) model (
+        .vin(0.4), .code(5'd16), .out(out), .iq(iq), .pd(pd)
+    );
+    initial begin
+        integer handle;
+        handle = $fopen("wake_model.txt", "w");
+        for (integer sample = 0; sample <= 1500; sample++) begin
+            if (sample == 200) pd = 1'b0;
+            #(10.0);
+            $fdisplay(handle, "%e %e %e %e", $realtime * 1e-9, iq, $realtime * 1e-9, pd ? 1.2 : 0.0);
+            if (sample == 199) begin
+                $display("asleep_out = %e", out);
+                $display("asleep_va = %e", model.va);
+            end
+        end
+        $fclose(handle);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_model_wake_recovers_its_parameters(tmp_path):
+    # asleep with 0.4 V at the input, the released line sits at 0.4 * 300 / 10300 V and the hold ties VA to it
+    bench = tmp_path / "wake_bench.sv"
+    bench.write_text(WAKE_BENCH)
+    image = tmp_path / "wake_bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "wake_bench", "-o", str(image),
+                    str(model_bench.ROOT / "model" / "minab_model.sv"), str(bench)], check=True, capture_output=True, text=True)
+    printed = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    found = model_bench.need(model_bench.figures(printed), ["asleep_out", "asleep_va"], "wake bench")
+    assert found["asleep_out"] == pytest.approx(0.4 * 300 / 10300, rel=1e-3)
+    assert found["asleep_va"] == pytest.approx(found["asleep_out"], rel=1e-3)
+
+    woken = model_bench.wake(tmp_path / "wake_model.txt")
+    assert woken["asleep"] == 0
+    assert woken["final"] == pytest.approx(376e-6, rel=1e-6)
+    assert woken["tau"] == pytest.approx(0.25e-6, rel=0.02)
+    assert woken["delay"] == pytest.approx(1.3e-6, abs=20e-9)
