@@ -53,22 +53,47 @@ vdone DONE 0 0
 * awake
 vpowerdown PD 0 0
 
-xdut VDD 0 VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY PD minab_analog
+* the blocks of minab_analog, with a meter between the input stage's line gate and OUT, since while READY is
+* low the input stage holds the line through that gate and its current is no output device's
+.subckt minab_metered VDD VSS VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY PD
+xfeedback VIN SUM OUT VSS feedback
+xinput VDD VSS REF SUM VA TAILIN BIASIN LINE HOLD HOLDB input_stage
+vline_meter LINE OUT 0
+xoutput VDD VSS VSSO VA OUT OUT SENSEDEVICE TAILN TAILP TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 READYA output_stage
+xbias VDD VSS IREF READYA TAILIN TAILN TAILP BIASIN BIASCMP SENSE SLEEP AWAKE HOLD HOLDB bias
+xcomparator VDD VSS SENSE REF CMPA BIASCMP READYA SENSEON SENSEDEVICE comparator
+xshift VDD VSS VDDD D4 D3 D2 D1 D0 TN4 TN3 TN2 TN1 TN0 TP4 TP3 TP2 TP1 TP0 CMPA CMP READYA READY DONE SENSEON PD SLEEP AWAKE level_shift
+
+* wire load estimates
+cwire_sum SUM VSS 0.2p
+cwire_va VA VSS 0.3p
+cwire_sense SENSE VSS 0.1p
+cwire_sensedevice SENSEDEVICE VSS 0.2p
+cwire_senseon SENSEON VSS 20f
+cwire_out OUT VSS 1p
+cwire_ready READYA VSS 50f
+cwire_sleep SLEEP VSS 20f
+cwire_awake AWAKE VSS 20f
+cwire_hold HOLD VSS 20f
+cwire_holdb HOLDB VSS 20f
+.ends minab_metered
+
+xdut VDD 0 VSSO VDDD VIN REF OUT IREF D4 D3 D2 D1 D0 DONE CMP READY PD minab_metered
 ccompare CMP 0 5f
 cready READY 0 5f
 
 .control
-save v(vdd) v(vddd) v(ready) v(xdut.readya) i(vground_out) i(vload_meter) i(vcap_meter) i(vfeedback_meter) i(vreference_meter)
+save v(vdd) v(vddd) v(ready) v(xdut.readya) i(vground_out) i(vload_meter) i(vcap_meter) i(vfeedback_meter) i(vreference_meter) i(v.xdut.vline_meter)
 
 * supply ramp
 * keep the step at 0.5 us, since with 2 us ngspice stopped on a too small timestep at READY's rise at three corners
 tran 1u 1.05m 0 0.5u
 
-* M32 is the VSSO current, M31 that plus every current leaving OUT
+* M32 is the VSSO current, M31 that plus every current leaving OUT less what the line gate brings in
 * READY counts as low below a tenth of VDD, so its own edge, where the clamps let go by design, is left out,
 * while a fall back after its first rise still counts
 let device_n = i(vground_out)
-let device_p = i(vground_out) + i(vload_meter) + i(vcap_meter) + i(vfeedback_meter)
+let device_p = i(vground_out) + i(vload_meter) + i(vcap_meter) + i(vfeedback_meter) - i(v.xdut.vline_meter)
 let device = 0.5*(device_n + device_p + abs(device_n - device_p))
 let ready_low = v(xdut.readya) lt 0.1*v(vdd)
 let held = device * ready_low
@@ -97,7 +122,7 @@ reset
 tran 0.1u 140u 0 0.5u
 
 let device_n = i(vground_out)
-let device_p = i(vground_out) + i(vload_meter) + i(vcap_meter) + i(vfeedback_meter)
+let device_p = i(vground_out) + i(vload_meter) + i(vcap_meter) + i(vfeedback_meter) - i(v.xdut.vline_meter)
 let device = 0.5*(device_n + device_p + abs(device_n - device_p))
 * judge only the ramp itself, once VDD has settled, since the 10 us rise to 3.6 V is not a slow supply
 let ready_low = v(xdut.readya) lt 0.1*v(vdd)
