@@ -10,6 +10,10 @@ minab calibration from an enable raised during the supply ramp
 * keep chgtol at its default, since at 1e-13 the step grew across the fast edges of small nodes and
 * stopped on a too small timestep, and keep gear, because trapezoidal integration stopped as well
 .options reltol=1e-3 chgtol=1e-14 abstol=1e-10 vntol=1e-5
+* shunt every node with 10 Tohm, since with the power-down switches in, sample 5 at ss_cold stopped on a too small
+* timestep as READY's detector tripped, where nodes of the unbiased blocks float on femtoamps (see the note on the
+* cal deck at READY's detector)
+.options rshunt=1e13
 .include benches/calibrated.inc
 * corners every 0.05 of the ramp up to 0.3 of its end, so the step restarts through the wake of the hv devices
 * (see the note on the supply's wake)

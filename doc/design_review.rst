@@ -153,7 +153,7 @@ The plan review also found that the clamp devices add tens of fF and nA to the o
 Third round
 -----------
 
-Cases T2 to T5, T9 to T16, H2 and H3 come from the third round of the MINAB plan review, which ran the signed-off IP outside the conditions of its benches. The other cases of that round (the drawn core's current paths, power-down) belong to later work. Figures marked extracted come from ``signoff run signoff/minab.toml`` at commit 79929ac for T2 to T5 and T14 to T16 and at commit 3e41d4d for T9 to T13, in their clean-clone CI runs, with the output stage extracted from its layout and the other blocks from their schematics, and figures of block benches from ``signoff sim`` at each corner. No limit was eased.
+Cases T2 to T5, T9 to T16, H1, H2, H3 and H5 come from the third round of the MINAB plan review, which ran the signed-off IP outside the conditions of its benches. The other cases of that round, T1, T6 to T8 and H4 on the drawn core's current paths, belong to later work. Figures marked extracted come from ``signoff run signoff/minab.toml`` at commit 79929ac for T2 to T5 and T14 to T16 and at commit 3e41d4d for T9 to T13 and at commit CI_COMMIT for H1 and H5, in their clean-clone CI runs, with the output stage extracted from its layout and the other blocks from their schematics, and figures of block benches from ``signoff sim`` at each corner. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +211,14 @@ Cases T2 to T5, T9 to T16, H2 and H3 come from the third round of the MINAB plan
      - A 1 ms ramp of VDD to 3.0 V at ff_hot drove 533 uA through M32 at 1.8 V with READY low, and READY on VDDD read high at VDD 0.3 to 0.6 V.
      - The followers are cut as in T4. READY's down shifter has a second complement on VDDD that holds its output low until the VDD-side input rises.
      - ready_partial_bias as in T4, and ready_below_threshold, READY high below 2.4 V in none of the five corners' runs, extracted.
+   * - H1
+     - Waking after a long sleep at ff_hot with VIN at REF, VA, held only by leakage, sits near a rail and the input stage runs open loop while the clamps hold the output. When they release, OUT follows VA and the main loop pulls it back only at 40 uA over 21 pF, so OUT jumps by about 1 V.
+     - While HOLD is high, from READY's fall to about 0.2 us after it rises, the input stage's line gate ties VA to OUT, so VA follows the line through any sleep and the loop stays closed through Rf while the clamps hold the output devices, and XMSETTLE holds the first stage on its mirror diode, which keeps C_D at its working charge and the second stage off while the bias is off. A 3 pF capacitor on XM7's gate keeps the second stage's load from coming up ahead of the mirror. The plan's 1 us between READY and the gate's release let OUT drift 40 mV while the output stage woke with its input tied to its own output, so the release follows READY by 0.2 us (see the notes on the line's path in sleep, the first and second stages at the wake-up and the line gate's release).
+     - wake_excursion, VA started at each rail by .ic at code 16, 47.7 to 57.1 mV, and wake_time_from_rail 1.41 to 2.04 us, wake_excursion_trimmed 40.5 to 51.1 mV and wake_time 1.70 to 2.03 us after a trim and a 100 us sleep with the clock stopped, every corner, extracted.
+   * - H5
+     - In sleep the IREF pin sits at its source's floor, and on wake the diode node falls at about 6 V/us until NGATE and CASCODE recover, about 0.3 us, so the tails overshoot and READY releases the clamps in the overshoot.
+     - An NMOS ties the pin to VSS in sleep while a PMOS switch opens the diode's gates from it and a pull-up turns every copy off, so the sink outside draws nothing. The switch closes the diode from the pin to the gates and carries only their charge, since in the reference's current path its body effect cut it off in a dip of VDD to 2.0 V at ss_cold and READY stayed high (see the note on the reference pin's switch). READY keeps its 1 us delay after the detector, and PD is a third input of the detector's gate. The wake bench's sink is the kit NMOS mirror of the other benches.
+     - The model bench's fit of M32's current on a wake at code 16 gives a delay of 1.22 to 1.57 us and a time constant of 0.14 to 0.27 us after PD's fall, extracted. pd_supply 0.0005 to 0.46 uA and pd_supply_tt 0.0025 uA, extracted, and the planted fault divider_without_switch fails pd_supply_tt at 3.34 uA. The dip bench at ss_cold restarts the search as before.
    * - H2
      - A replica bias of the followers' cascodes needs a gate above VDD, and one taken from nstack brings back the zero-current state. xn8's drain moved by 0.6 V with the supply.
      - No bias comes from nstack or pstack. The path was looked for first by split supply, and xn8 and xn7 are cascoded from nmirrorcas.
@@ -220,7 +228,7 @@ Cases T2 to T5, T9 to T16, H2 and H3 come from the third round of the MINAB plan
      - The budget books 1.0% for the supply and 0.5% for the wiring.
      - The supply term reads 2.57 to 3.68% in the stage bench, over its share and listed in signoff/pending, while iq_calibrated_mismatch reads 388.4 to 412.7 uA over the five corners, extracted. The wiring term comes with the drawn core's current paths, later work.
 
-The same work met further design failures, each in a note: the comparator's hold against its second stage, the followers while READY is low, READY chattering and READY without VDD, the supply after the trim and the supply moving after it, the timestep failures of the whole circuit's transients and the offset bench's operating point.
+The same work met further design failures, each in a note: the comparator's hold against its second stage, the followers while READY is low, READY chattering and READY without VDD, the supply after the trim and the supply moving after it, the timestep failures of the whole circuit's transients and the offset bench's operating point. Power-down met its own: the line's path through the closed line gate while the first stage floated, the first and second stages at the wake-up, the line gate's release, the reference pin's switch, the operating point in sleep and the wake-up's step.
 
 Fourth round
 ------------
@@ -274,8 +282,8 @@ Cases Q1 to Q10 come from the fourth round of the MINAB plan review, which read 
    * - Q8
      - A wake bench that starts asleep with VA at a rail by .ic has no trimmed code, and code 16 gives 360 to 383 uA over the corners, outside 368 to 432 uA, while one that trims first has VA defined when it sleeps.
      - blocks wake_time
-     - Belongs to power-down, which is later work: the whole circuit trims, sleeps and wakes for the time, and the analog circuit at code 16 starts asleep with VA at each rail for the excursion.
-     - power_down in signoff/pending.
+     - The sleep bench trims the whole circuit, sleeps 100 us with the clock stopped and wakes, for the wake-up time with I_Q in its window and the kept code, and the wake bench starts the analog circuit at code 16 asleep with VA at each rail by .ic, for the excursion.
+     - wake_time, pd_state and wake_excursion_trimmed on the sleep bench and wake_excursion and wake_time_from_rail on the wake bench, every corner, as in H1.
    * - Q9
      - The first draft counted M32S's 20 uA and the copy's 19.8 uA apart, though they are one branch, and cut only the comparator's tail and second stage.
      - misstated saving

@@ -40,8 +40,8 @@ XCD4 COMP OUT cap_cmim w=59u l=59u
 * it keeps the loop closed through the feedback resistor while READY clamps the output devices, and while the
 * tail is off in sleep it ties OUT to the line, so OUT never drifts to a rail
 * it opens with the first stage's hold as READY completes its rise (see the bias block's HOLD)
-* each side near 1 kohm with OUT at mid supply and 1.5 V of gate at ss_cold, so the line's pole stays
-* above 1 MHz, and short so its charge kick at opening is a few mV on OUT
+* wide enough to pass the second stage's 150 uA with 25 mV across it (wake at tt), short so its charge kick at
+* opening is a few mV on OUT
 XMLINEN OUT HOLD LINE VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMLINEP OUT HOLDB LINE VDD sg13_hv_pmos w=40u l=0.45u ng=4
 

@@ -143,7 +143,7 @@ module minab_model #(
     parameter real C_LOAD     = 150e-12,
     parameter real WAKE_TAU   = 0.3e-6,
     parameter real WAKE_DELAY = 1.3e-6,
-    parameter real HOLD_TIME  = 1e-6
+    parameter real HOLD_TIME  = 0.2e-6
 ) (
     input  real        vin,
     input  logic [4:0] code,

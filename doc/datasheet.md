@@ -8,6 +8,7 @@ MINAB is a line driver IP on IHP SG13G2 that drives 2 Vpp into a 300 Ω ∥ 150 
 - quiescent current of the output devices trimmed to 400 µA ±8% at start-up, within 40 µs of enable
 - output devices held off while the reference or the supply is missing
 - a 5-bit trim code and a DONE flag on a 1.2 V logic supply, held without a clock
+- a power-down pin, under 1 µA asleep at typical, with the trim code kept and a self-timed wake-up of about 2 µs
 - sg13_hv MOS, kit rppd resistors and cap_cmim capacitors only, with a drawn and extracted output stage
 
 ## Block diagram
@@ -48,6 +49,7 @@ where the follower runs at M10's density, at code 13. With 22 µA in each load t
 | EN | logic input | VDDD | asynchronous enable, low resets the trim to code 16 |
 | DONE | logic output | VDDD | high once the code is frozen, which also rests the current-sense path |
 | CODE[4:0] | logic output | VDDD | trim code, for test |
+| PD | logic input | VDDD | asynchronous power-down, high to sleep |
 
 ## Operating conditions
 
@@ -91,12 +93,12 @@ Figures marked extracted or schematic, output stage extracted come from the clea
 | Calibration time | EN to DONE, EN raised during a 5 µs supply ramp, against the power-up rules | 31.0 | 32.0 | 33.0 | µs | extracted |
 | Supply current | after calibration, VDD and VDDD, sense path at rest | | 0.875 | | mA | extracted |
 | VDD current with IREF missing | EN high, over the last of 10 ms | 0.0027 | 0.0033 | 0.0041 | mA | extracted |
-| Output-device current while READY is low | 1 ms VDD ramp, then a 100 µs IREF ramp at 3.6 V | 2.4 | 3.1 | 3.3 | µA | extracted |
+| Output-device current while READY is low | 1 ms VDD ramp, then a 100 µs IREF ramp at 3.6 V | 1.6 | 3.2 | 4.6 | µA | extracted |
 | READY threshold, rising VDD | IREF present | 2.50 | 2.68 | 2.85 | V | schematic |
 | READY threshold, falling VDD | IREF present | 2.20 | 2.35 | 2.49 | V | schematic |
 | Output-stage loop margin | worst of idle and ±3.3 mA | 50.8 | 59.8 | 63.3 | ° | extracted |
-| Model unity-gain frequency against the transistors | gm measured on its own | 0.30 | 0.30 | 1.65 | % | model |
-| Model slew rate against the transistors | 1 V closed-loop input steps, worse edge | 4.41 | 5.41 | 6.16 | % | model |
+| Model unity-gain frequency against the transistors | gm measured on its own | 0.25 | 0.25 | 1.53 | % | model |
+| Model slew rate against the transistors | 1 V closed-loop input steps, worse edge | 4.39 | 5.41 | 6.15 | % | model |
 | Trim logic setup slack | 1 MHz, 5% derate, 5 ns setup uncertainty, worst of slow and fast | 793.6 | | | ns | flow |
 | Trim logic hold slack | 1 MHz, 5% derate, 0.2 ns hold uncertainty, repaired to 0.1 ns, worst of slow and fast | 0.108 | | | ns | flow |
 
@@ -118,4 +120,21 @@ The loop gain is from the ac bench at each corner with the output stage extracte
 
 Raise EN only once VDD has reached 3.0 V. IREF may arrive before or after EN. The search waits for READY, which rises about 1 µs after the IREF copy is present and VDD is above 2.50 to 2.85 V over the corners, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 29 µs after EN when READY is already high. READY falls again 0.29 to 0.37 V below the threshold at which it rose, or at about half its IREF, within nanoseconds. While READY is low the followers of both output devices lose their supply, so through a slow ramp of VDD or of IREF neither output device carries more than 10 µA, and with IREF missing VDD draws at most 0.1 mA once settled. The READY that the logic sees stays low whenever VDD is below the threshold and VDDD is present. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds, and the current-sense path rests: the sense device's drain is switched off the comparison node and the comparator is cut, so neither draws current nor follows the signal. A READY dip after DONE leaves the code and DONE alone. EN low resets the code to 16 and DONE low at once, without a clock, and the sense path runs again for the next search.
 
-A power-down pin with a defined wake-up is not yet part of MINAB.
+While READY is low the input stage's line gate ties its output to OUT and its first stage is held on its mirror diode, so the input stage is already settled, with its loop closed through the feedback resistor, when READY lets the clamps go. Both let go about 0.2 µs after READY starts to rise.
+
+## Power-down
+
+PD high puts MINAB to sleep at any time, without a clock. The reference, the NMOS bias and READY's supply divider turn off, the IREF pin is tied to VSS so the reference sink draws nothing, READY falls within nanoseconds and the clamps hold both output devices off. OUT is released to the load and the feedback resistors, and the input stage's line gate holds its output at OUT. The trim code, DONE and the resting sense path are kept, and CLK may stop.
+
+When PD falls the wake-up runs by itself, timed by bias currents into capacitors. The bias returns within about 0.3 µs with the input stage's loop closed through the line gate, READY rises about 1 µs later and releases the clamps, and the line gate opens about 0.2 µs after that. No search runs, so the trimmed quiescent current returns with the output devices.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| VDD and VDDD current asleep | PD high, clock stopped, settled, trim logic's cells not included | 0.0005 | 0.0025 | 0.46 | µA | schematic, output stage extracted |
+| Wake-up time | PD falling to OUT within 10 mV and both output devices within 368 to 432 µA, after a trim and a sleep of 100 µs, VIN at REF | 1.70 | 1.82 | 2.03 | µs | schematic, output stage extracted |
+| OUT's largest departure in the wake-up | after a trim and a sleep of 100 µs | 40.5 | 43.7 | 51.1 | mV | schematic, output stage extracted |
+| Wake-up time | code 16, VA forced to either rail at the start of the sleep | 1.41 | 1.51 | 2.04 | µs | schematic, output stage extracted |
+| OUT's largest departure in the wake-up | code 16, VA forced to either rail at the start of the sleep | 47.7 | 55.2 | 57.1 | mV | schematic, output stage extracted |
+| Code and DONE changed by a sleep | 100 µs, clock stopped | | 0 | | bits | schematic, output stage extracted |
+
+A sleep during the search restarts it once PD falls: at ss_cold the trim then ends on 405.9 µA 29.4 µs after READY returns. PD high before EN holds the search until PD falls, and EN low during a sleep resets the code to 16 and DONE low. The figures come from the same CI run as the characteristics above, with the output stage extracted and the other blocks from their schematics, which also set the wake-up.
