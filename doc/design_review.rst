@@ -153,7 +153,7 @@ The plan review also found that the clamp devices add tens of fF and nA to the o
 Third round
 -----------
 
-Cases T2 to T5, T9 to T16, H1, H2, H3 and H5 come from the third round of the MINAB plan review, which ran the signed-off IP outside the conditions of its benches. The other cases of that round, T1, T6 to T8 and H4 on the drawn core's current paths, belong to later work. Figures marked extracted come from ``signoff run signoff/minab.toml`` at commit 79929ac for T2 to T5 and T14 to T16 and at commit 3e41d4d for T9 to T13 and at commit CI_COMMIT for H1 and H5, in their clean-clone CI runs, with the output stage extracted from its layout and the other blocks from their schematics, and figures of block benches from ``signoff sim`` at each corner. No limit was eased.
+Cases T2 to T5, T9 to T16, H1, H2, H3 and H5 come from the third round of the MINAB plan review, which ran the signed-off IP outside the conditions of its benches. The other cases of that round, T1, T6 to T8 and H4 on the drawn core's current paths, belong to later work. Figures marked extracted come from ``signoff run signoff/minab.toml`` at commit 79929ac for T2 to T5 and T14 to T16 and at commit 3e41d4d for T9 to T13 and at commit de6d0c3 for H1 and H5, in their clean-clone CI runs, with the output stage extracted from its layout and the other blocks from their schematics, and figures of block benches from ``signoff sim`` at each corner. No limit was eased.
 
 .. list-table::
    :header-rows: 1

@@ -132,7 +132,7 @@ The flow stops before its lvs target, which fails as installed, and says so. `ma
 
 ## Results
 
-Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit 3e41d4d. It ran at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model rows compare the model, with block figures taken at the corner and gm measured on its own, against the same circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
+Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/output_stage.toml and signoff/minab.toml) of commit de6d0c3. It ran at the five corners of the specification (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V), with VDD at 3.0 V where the row says so. The output stage is simulated from its extracted layout in every bench, and the other blocks from their schematics. The output-stage margin row uses the output stage alone, so it is wholly extracted. The model rows compare the model, with block figures taken at the corner and gm measured on its own, against the same circuit. The rows below the specification's own are the project's rows for the states a chip meets outside those benches, and the two supply rows set VDD themselves.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `s
 | Phase margin of the application loop (°) | ≥ 50 | 77.5 | 79.6 | 77.6 | 76.6 | 75.0 |
 | Open-loop DC gain (dB) | ≥ 70 | 105.7 | 106.4 | 103.5 | 107.1 | 104.3 |
 | Quiescent current after calibration, worse device (µA) | 368 to 432 | 409.0 | 405.9 | 400.3 | 410.7 | 399.5 |
-| Same, 10 mismatch samples, least to greatest (µA) | 368 to 432 | 388.4 to 412.5 | 392.7 to 411.9 | 390.6 to 410.9 | 389.2 to 411.5 | 390.9 to 412.7 |
+| Same, 10 mismatch samples, least to greatest (µA) | 368 to 432 | 395.0 to 418.3 | 391.4 to 421.6 | 395.0 to 418.4 | 394.5 to 424.7 | 393.6 to 416.3 |
 | Calibration time from EN raised during a 5 µs supply ramp (µs) | ≤ 40 | 32.0 | 33.0 | 33.0 | 31.0 | 31.0 |
 | THD at 1.6 Vpp, 5 kHz, VDD 3.0 V (dBc) | ≤ -60 | -95.1 | -94.2 | -95.8 | -95.7 | -96.6 |
 | Swing at -40 dBc, 1 kHz, VDD 3.0 V (Vpp) | ≥ 2.0 | 2.49 | 2.59 | 2.20 | 2.59 | 2.29 |
@@ -162,11 +162,11 @@ Every figure below is from the clean-clone CI run (`bash .ci/run`, which runs `s
 | Wake-up at code 16 with VA forced to either rail, to OUT within 10 mV, worse run (µs) | ≤ 10 | 1.51 | 1.55 | 2.04 | 1.41 | 1.59 |
 | OUT's largest departure in those wake-ups, worse run (mV) | ≤ 100 | 55.2 | 56.5 | 47.7 | 57.1 | 50.5 |
 | Quiescent current at the start code, before the search (µA) | printed | 379.1 | 367.3 | 370.4 | 391.1 | 389.6 |
-| Pre-trim spread over 10 mismatch samples (sigma over mean, %) | printed | 5.3 | 5.9 | 4.3 | 6.0 | 4.5 |
+| Pre-trim spread over 10 mismatch samples (sigma over mean, %) | printed | 5.4 | 5.8 | 4.4 | 6.1 | 4.7 |
 | PSRR from VDD at 1 kHz (dB) | ≥ 70, stretch | 104.3 | 106.0 | 102.7 | 103.6 | 99.2 |
 | PSRR from VSS at 1 kHz (dB) | ≥ 70, stretch | 60.0 | 60.5 | 57.0 | 62.7 | 59.2 |
 
-Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 12 to 18 at tt, 10 to 17 at ss_cold, 12 to 16 at ss_hot, 13 to 20 at ff_cold and 13 to 18 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. At 100 fixed-seed samples at ss_cold and at ff_cold (`make mismatch`, recorded in doc/mismatch.rst with its run), every sample ran through and trimmed to 385.2 to 431.0 µA on codes 8 to 20, with a sigma of 1.85 and 1.97% and a pre-trim spread of 5.46 and 5.67%. After DONE the cal bench reads SENSE at VDD at every corner and 0.3 pA (ss_cold) to 2.5 nA (ff_hot) through the sense switch, so the sense path rests. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.1 µs after READY returns, and 405.9 µA after a power-up asleep with EN raised during the ramp and a sleep of 2 µs during the search, which restarts it and ends 29.4 µs after READY returns. While READY is low with the bias partly present, the input stage holds the line through its line gate, and the partial-bias bench meters that gate's current out of its reading of M31. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
+Every row is met at every corner but the stretch row on VSS rejection, which stays in signoff/pending. The mismatch samples trim to codes 8 to 16 at tt, 7 to 15 at ss_cold, 8 to 15 at ss_hot, 8 to 17 at ff_cold and 10 to 17 at ff_hot, inside the codes 2 to 29 that leave two spare at each end. The devices that power-down added draw mismatch of their own, so the ten samples of each corner are other draws than those of the runs before it. At 100 fixed-seed samples at ss_cold and at ff_cold (`make mismatch`, recorded in doc/mismatch.rst with its run at commit ef30bb2, before power-down, and not run again since), every sample ran through and trimmed to 385.2 to 431.0 µA on codes 8 to 20, with a sigma of 1.85 and 1.97% and a pre-trim spread of 5.46 and 5.67%. After DONE the cal bench reads SENSE at VDD at every corner and 0.3 pA (ss_cold) to 2.5 nA (ff_hot) through the sense switch, so the sense path rests. DONE stays low with IREF missing at every corner. The input offset has a sigma of 0.30 mV over 10 samples at typical, against the stretch limit of 2 mV. At ss_cold the project's own rows give 405.9 µA after a 1 ms supply ramp with EN raised once VDD has settled, 405.9 µA after a 0.3 µs dip of VDD to 2.0 V during the search, which restarts it and ends 29.1 µs after READY returns, and 405.9 µA after a power-up asleep with EN raised during the ramp and a sleep of 2 µs during the search, which restarts it and ends 29.4 µs after READY returns. While READY is low with the bias partly present, the input stage holds the line through its line gate, and the partial-bias bench meters that gate's current out of its reading of M31. The supply rows search at one end of the range, with codes 12 to 14 at 3.0 V and 14 and 15 at 3.6 V, and read the worse output device 10 µs after VDD has moved to the other end. The swing bench steps the output through 1.6, 2.0 and 2.2 to 2.7 Vpp, and its figure is the largest step that holds -40 dBc. The drawn core's own configuration gives the output-stage margin at its corners tt, ss_cold and ff_hot, 53.0° at worst.
 
 The transistors' loop crosses unity gain at 0.64 MHz (ss_hot) to 1.27 MHz (ff_cold), and the model at 0.64 to 1.25 MHz. The logic bench ran its 179 checks without a failure, the reset test found no unknown output, and the flow routed the trim logic with no violation, a worst setup slack of 793.6 ns and a worst hold slack of 0.108 ns over its slow and fast corners, both after the clock's uncertainty. The small-signal benches (ac, noise, psrr, psrr_vss and offset) take their operating point from Newton at the resting equilibrium, and no run of the sign-off fell back to ngspice's transient operating point. The seven planted faults are all caught, the C_D fault with a phase margin at every corner, the wait that ignores READY by eight failures of the logic bench, and the supply divider left without its sleep switch by 3.34 µA of sleep current at tt. The calibration times name the order of power-up in which they were run: the specification's row raises EN during the 5 µs supply ramp, which the power-up rules forbid, and the two supply rows raise it 2 µs after VDD has reached 3.0 or 3.6 V, the order that they state.
 
@@ -188,29 +188,33 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make plots` | the loop gain of the ac bench at every corner, into doc/loop.png |
 | `make flow` | the trim logic through the OpenROAD flow into build/flow |
 
-On a fresh machine `bash .ci/run` installs pytest, numpy and klayout, calls `make test` and prints the open items of signoff/pending. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit 3e41d4d) took 41.5 minutes and ended SIGNOFF PASS for both the drawn core and minab. Of that, the drawn core's configuration took 147 s of wall time, the specification's and the project's rows 2129 s and the six planted faults 199 s. The rows simulated 16,576 s in all, against a budget of 10,800 s, and the flow ran 111 s. The time is over the aim of 30 minutes and stays in signoff/pending. The machine that ran it is slower than the one of the earlier runs: the cal deck, unchanged since the run of commit ef30bb2, simulated 8,320 s over its 55 runs against 4,503 s there, when the whole run took 25.1 minutes, and the other decks but the model bench that simulated more than 100 s in all took 1.55 to 2.06 times as long.
+On a fresh machine `bash .ci/run` installs pytest, numpy and klayout, calls `make test` and prints the open items of signoff/pending. On the 8-core machine of this project the whole CI run from a clean clone with an empty HOME (commit de6d0c3) took 67.7 minutes and ended SIGNOFF PASS for the drawn core and for minab. Of that, the drawn core's configuration took 189 s of wall time for its rows, the specification's and the project's rows 3470 s and the seven planted faults 372 s. The rows simulated 25,727 s in all. The time is over the aim of 30 minutes and stays in signoff/pending. The machine is slower than the one of the earlier runs: the cal deck simulated 10,447 s over its 55 runs, against 8,320 s in the run of commit 3e41d4d and 4,503 s in the run of commit ef30bb2 with nearly the same deck, and the dip deck of commit 63fb254, run here by `signoff sim` beside seven other runs, took 290 s against 214 s in the CI run of commit 3e41d4d. Power-down's own benches simulated 2,273 s (sleep, sleep_search, wake and pd), with the model bench's wake deck besides, which scales to about 1,090 s on a machine where the cal deck's 55 runs take 5,000 s, above the 1,000 s that the budget books for power-down.
 
 | Bench | Runs | Simulation (s) | Longest run (s) |
 |---|---|---|---|
-| cal | 55 | 8320 | 200 |
-| swing | 5 | 1766 | 394 |
-| top | 5 | 1198 | 256 |
-| model | 5 | 832 | 203 |
-| thd | 5 | 779 | 182 |
-| supply_rise | 5 | 758 | 180 |
-| noref | 5 | 742 | 171 |
-| supply_fall | 5 | 705 | 163 |
-| loop | 5 | 546 | 124 |
-| partial_bias | 5 | 429 | 105 |
-| dip | 1 | 214 | 214 |
-| ramp | 1 | 146 | 146 |
-| ac | 5 | 44 | 23 |
-| offset | 10 | 36 | 6 |
-| psrr | 5 | 24 | 11 |
-| noise | 5 | 20 | 8 |
-| psrr_vss | 5 | 17 | 5 |
+| cal | 55 | 10447 | 235 |
+| swing | 5 | 3015 | 698 |
+| model | 5 | 1630 | 395 |
+| sleep | 5 | 1549 | 365 |
+| top | 5 | 1523 | 347 |
+| thd | 5 | 1240 | 294 |
+| noref | 5 | 1122 | 256 |
+| supply_rise | 5 | 1066 | 255 |
+| supply_fall | 5 | 1060 | 249 |
+| loop | 5 | 929 | 201 |
+| partial_bias | 5 | 619 | 142 |
+| sleep_search | 1 | 397 | 397 |
+| dip | 1 | 319 | 319 |
+| wake | 5 | 265 | 57 |
+| ramp | 1 | 245 | 245 |
+| offset | 10 | 70 | 9 |
+| pd | 5 | 62 | 15 |
+| ac | 5 | 62 | 27 |
+| psrr | 5 | 37 | 15 |
+| noise | 5 | 36 | 15 |
+| psrr_vss | 5 | 32 | 10 |
 
-Each figure is the time from a run folder's netlist to its log's last write (for the model bench, from its folder's first file to its last), single-threaded, with up to eight runs at once. The decks that co-simulate the trim logic run at the trtol of 1 that ngspice sets for an XSPICE device, which costs about twice the timepoints at each clock edge, since at 7 nine of the cal deck's 55 runs stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation). The 5 µs supply ramps of the whole-circuit decks have corners 0.25 µs apart up to 0.3 of their end, where ngspice restarts its step, since a 0.5 µs step across the hv devices' wake stopped about one run in a hundred at ff_cold (see the note on the supply's wake). The earlier runs took 25.1 minutes (commit ef30bb2), 24.2 minutes (commit 3d61ce9), 43.5 minutes (commit 79929ac) and 41.2 minutes (commit 74bfe20). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
+Each figure is the time from a run folder's netlist to its log's last write (for the model bench, from its folder's first file to its last), single-threaded, with up to eight runs at once. The decks that co-simulate the trim logic run at the trtol of 1 that ngspice sets for an XSPICE device, which costs about twice the timepoints at each clock edge, since at 7 nine of the cal deck's 55 runs stopped on a too small timestep (see the note on the truncation tolerance under the co-simulation). The 5 µs supply ramps of the whole-circuit decks have corners 0.25 µs apart up to 0.3 of their end, where ngspice restarts its step, since a 0.5 µs step across the hv devices' wake stopped about one run in a hundred at ff_cold (see the note on the supply's wake). The first clean-clone run of the power-down circuit, of commit 8bab554, took 63.4 minutes and failed one run of the cal deck, sample 5 at ss_cold, on a too small timestep at READY's detector (see the note on the cal deck at READY's detector). The earlier runs took 41.5 minutes (commit 3e41d4d), 25.1 minutes (commit ef30bb2), 24.2 minutes (commit 3d61ce9), 43.5 minutes (commit 79929ac) and 41.2 minutes (commit 74bfe20). The lock check needs the specification's folder beside the project, so a lone clone reports it as not applicable, and `signoff run signoff/minab.toml --only lock` passes in the project's own tree.
 
 ## Files
 

@@ -64,7 +64,7 @@ where the follower runs at M10's density, at code 13. With 22 µA in each load t
 
 ## Characteristics
 
-Figures marked extracted or schematic, output stage extracted come from the clean-clone CI run of commit 3e41d4d (`signoff run signoff/minab.toml`), except the rows that name `make mismatch`, which come from that record at commit ef30bb2 on the same netlists. Both simulate the whole circuit with the output stage from its extracted layout and the other blocks from their schematics. Extracted marks a figure that the drawn output stage sets, and schematic, output stage extracted a figure that the input stage, the bias or the feedback resistors set, so that the drawing of those blocks may still move it. Figures marked model come from `make model-thd` and `make model-trim`, and the model's agreement with the transistors from the model bench in the same CI run. Figures marked stage bench come from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
+Figures marked extracted or schematic, output stage extracted come from the clean-clone CI run of commit de6d0c3 (`signoff run signoff/minab.toml`), except the rows that name `make mismatch`, which come from that record at commit ef30bb2, before power-down added its devices. Both simulate the whole circuit with the output stage from its extracted layout and the other blocks from their schematics. Extracted marks a figure that the drawn output stage sets, and schematic, output stage extracted a figure that the input stage, the bias or the feedback resistors set, so that the drawing of those blocks may still move it. Figures marked model come from `make model-thd` and `make model-trim`, and the model's agreement with the transistors from the model bench in the same CI run. Figures marked stage bench come from `signoff sim` of the stage bench at each corner with the output stage extracted, and the flow figures from flow/run.sh in the same CI run. Min and max are taken over the five corners (tt at 3.3 V and 27 °C, ss_cold and ss_hot at 3.0 V, ff_cold and ff_hot at 3.6 V, cold -40 °C and hot 125 °C), and typ is tt. The load is 300 Ω ∥ 150 pF, the gain -1 and the trim calibrated, unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -80,12 +80,12 @@ Figures marked extracted or schematic, output stage extracted come from the clea
 | PSRR from VSS | 1 kHz, VSS and VSSO moved together | 57.0 | 60.0 | 62.7 | dB | schematic, output stage extracted |
 | Input offset, sigma | 10 mismatch samples | | 0.30 | | mV | schematic, output stage extracted |
 | Quiescent current of the output devices | after calibration, worse device | 399.5 | 409.0 | 410.7 | µA | extracted |
-| Quiescent current with mismatch | 10 samples at each corner | 388.4 | | 412.7 | µA | extracted |
+| Quiescent current with mismatch | 10 samples at each corner | 391.4 | | 424.7 | µA | extracted |
 | Quiescent current with mismatch | 100 samples at ss_cold and at ff_cold, `make mismatch` | 385.2 | | 431.0 | µA | extracted |
 | Quiescent current after the supply moves | trimmed at one end of 3.0 to 3.6 V, read at the other | 385.9 | | 421.2 | µA | extracted |
 | Change of quiescent current with the supply | fixed code 16, 3.0 to 3.6 V | 2.57 | 3.16 | 3.68 | % | stage bench |
 | Quiescent current before calibration | code 16 | 367.3 | 379.1 | 391.1 | µA | schematic, output stage extracted |
-| Pre-trim spread, sigma over mean | 10 samples at each corner | 4.3 | 5.3 | 6.0 | % | schematic, output stage extracted |
+| Pre-trim spread, sigma over mean | 10 samples at each corner | 4.4 | 5.4 | 6.1 | % | schematic, output stage extracted |
 | Pre-trim spread, sigma over mean | 100 samples at ss_cold and at ff_cold, `make mismatch` | 5.46 | | 5.67 | % | schematic, output stage extracted |
 | Current law error | code 13 against 20 · (2·I6 − I9) | 8.3 | 11.8 | 14.8 | % | stage bench |
 | Trim range | start current at code 16 that the search brings into 368 to 432 µA at every corner | 240 | | 622 | µA | model |
