@@ -214,11 +214,11 @@ Cases T2 to T5, T9 to T16, H1, H2, H3 and H5 come from the third round of the MI
    * - H1
      - Waking after a long sleep at ff_hot with VIN at REF, VA, held only by leakage, sits near a rail and the input stage runs open loop while the clamps hold the output. When they release, OUT follows VA and the main loop pulls it back only at 40 uA over 21 pF, so OUT jumps by about 1 V.
      - While HOLD is high, from READY's fall to about 0.2 us after it rises, the input stage's line gate ties VA to OUT, so VA follows the line through any sleep and the loop stays closed through Rf while the clamps hold the output devices, and XMSETTLE holds the first stage on its mirror diode, which keeps C_D at its working charge and the second stage off while the bias is off. A 3 pF capacitor on XM7's gate keeps the second stage's load from coming up ahead of the mirror. The plan's 1 us between READY and the gate's release let OUT drift 40 mV while the output stage woke with its input tied to its own output, so the release follows READY by 0.2 us (see the notes on the line's path in sleep, the first and second stages at the wake-up and the line gate's release).
-     - wake_excursion, VA started at each rail by .ic at code 16, 47.7 to 57.1 mV, and wake_time_from_rail 1.41 to 2.04 us, wake_excursion_trimmed 40.5 to 51.1 mV and wake_time 1.70 to 2.03 us after a trim and a 100 us sleep with the clock stopped, every corner, extracted.
+     - wake_excursion, VA started at each rail by .ic at code 16, 47.7 to 57.1 mV, and wake_time_from_rail 1.41 to 2.04 us, wake_excursion_trimmed 40.5 to 51.1 mV and wake_time 1.70 to 2.03 us after a trim and a 100 us sleep with the clock stopped, every corner, schematic, output stage extracted.
    * - H5
      - In sleep the IREF pin sits at its source's floor, and on wake the diode node falls at about 6 V/us until NGATE and CASCODE recover, about 0.3 us, so the tails overshoot and READY releases the clamps in the overshoot.
      - An NMOS ties the pin to VSS in sleep while a PMOS switch opens the diode's gates from it and a pull-up turns every copy off, so the sink outside draws nothing. The switch closes the diode from the pin to the gates and carries only their charge, since in the reference's current path its body effect cut it off in a dip of VDD to 2.0 V at ss_cold and READY stayed high (see the note on the reference pin's switch). READY keeps its 1 us delay after the detector, and PD is a third input of the detector's gate. The wake bench's sink is the kit NMOS mirror of the other benches.
-     - The model bench's fit of M32's current on a wake at code 16 gives a delay of 1.22 to 1.57 us and a time constant of 0.14 to 0.27 us after PD's fall, extracted. pd_supply 0.0005 to 0.46 uA and pd_supply_tt 0.0025 uA, extracted, and the planted fault divider_without_switch fails pd_supply_tt at 3.34 uA. The dip bench at ss_cold restarts the search as before.
+     - The model bench's fit of M32's current on a wake at code 16 gives a delay of 1.22 to 1.57 us and a time constant of 0.14 to 0.27 us after PD's fall, and pd_supply reads 0.0005 to 0.46 uA and pd_supply_tt 0.0025 uA, all schematic, output stage extracted, and the planted fault divider_without_switch fails pd_supply_tt at 3.34 uA. The dip bench at ss_cold restarts the search as before.
    * - H2
      - A replica bias of the followers' cascodes needs a gate above VDD, and one taken from nstack brings back the zero-current state. xn8's drain moved by 0.6 V with the supply.
      - No bias comes from nstack or pstack. The path was looked for first by split supply, and xn8 and xn7 are cascoded from nmirrorcas.

@@ -87,7 +87,7 @@ The wake-up is timed from the bias, never from CLK. When PD falls the bias retur
 | waking with VA forced to either rail at the sleep's start | OUT within 10 mV 1.41 to 2.04 µs after PD falls, largest departure 47.7 to 57.1 mV | wake bench, code 16 |
 | asleep during the search at ss_cold | search restarted, trim 405.9 µA 29.4 µs after READY returns | sleep_search bench |
 
-The pd bench reads only the IP's analog blocks and the stdcell drivers of its pins. The trim logic runs in d_cosim, which has no supply, so its own cells' leakage on VDDD is not in the figure.
+The figures are from the clean-clone CI run of commit de6d0c3, with the output stage extracted and the input stage and bias, which set the wake-up, from their schematics. The wake bench holds the code at 16 with the small-signal fixture's DC sources, not through the kit's buffers. The pd bench reads only the IP's analog blocks and the stdcell drivers of its pins. The trim logic runs in d_cosim, which has no supply, so its own cells' leakage on VDDD is not in the figure.
 
 ## Layout
 
