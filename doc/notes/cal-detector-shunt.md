@@ -8,4 +8,4 @@ Rerun by ngspice from the deck that `signoff sim` wrote, with every node saved, 
 
 ## Fix
 
-The cal deck shunts every node with 10 TΩ, as the sleep decks do, which gives those nodes a defined conductance. Seeds 1 to 11 at ss_cold then ran through READY's rise, seed 5 among them, and the deck's 55 runs at the five corners ran through to the end (`signoff sim` of the cal bench with 10 samples at each corner, schematic, output stage extracted). The shunts carry under 0.5 nA in all, far below the currents that the deck reads, and the deck's figures at the five nominal corners matched those of the run without them to the printed precision.
+The cal deck shunts every node with 10 TΩ, as the sleep decks do, which gives those nodes a defined conductance. Seeds 1 to 11 at ss_cold then ran through READY's rise, seed 5 among them, and the deck's 55 runs at the five corners ran through to the end (`signoff sim` of the cal bench with 10 samples at each corner, schematic, output stage extracted). The shunts carry under 0.5 nA in all, far below the currents that the deck reads, and the deck's figures at the five nominal corners matched those of the run without them to the printed precision. Rerun with the shunt and the deck's end moved from 40 to 45 µs, which changes every step, seeds 2 to 9 at ss_cold, seed 5 among them, ran through READY's rise to 8 µs, where a stop condition ended them (ngspice on the deck that the CI run of commit de6d0c3 wrote).
