@@ -145,7 +145,7 @@ Cases F1 to F7 come from running the first circuit again at the corners outside 
    * - P5
      - The clamp follows READY at once, but the logic sampled READY once a microsecond, so a dip shorter than a clock period could spoil a decision without a restart.
      - degrades the trim in a supply dip
-     - A low READY clears its synchroniser asynchronously, so any dip restarts the search from code 16.
+     - A low READY clears its synchroniser asynchronously, so any dip that drops READY restarts the search from code 16.
      - iq_calibrated_ready_dip at ss_cold, a 0.3 us dip of VDD to 2.0 V at 22.3 us, restarted and 401.4 uA, extracted
 
 The plan review also found that the clamp devices add tens of fF and nA to the output gates, that the model's comparison of unity-gain frequency is not circular, and that the supply current after calibration stays near 0.87 mA against 1.6 mA. The model bench now takes gm, C_D, the second pole, the output stage's gain, pole and clipping levels and the code sweep from block benches, never from the loop, and its model_ugf row reads 0.43 to 3.76% over the five corners in the CI run of commit 493848b (extracted output stage). The supply current there is 0.899 mA at tt, extracted.

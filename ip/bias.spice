@@ -75,7 +75,8 @@ XMDIVIDEFOOT DIVIDEFOOT AWAKE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMSUPPLYLOAD SUPPLYLOW REFGATE VDD VDD sg13_hv_pmos w=4u l=4u ng=4
 XMSUPPLYSENSE SUPPLYLOW SUPPLYTAP VSS VSS sg13_hv_nmos w=2u l=10u ng=1
 * about 0.15 pF on the detector's output, so the 2 uA load slews it at about 13 V/us and the whole circuit's
-* transients follow its trip, while READY still falls within 0.25 us of a dip of VDD to 2.0 V
+* transients follow its trip
+* a dip of VDD shorter than the detector's response leaves READY high even below the fall threshold, as 0.3 us to 2.0 V at ff_hot does
 XCSUPPLYLOW SUPPLYLOW VSS cap_cmim w=10u l=10u
 
 * supply hysteresis

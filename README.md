@@ -69,7 +69,7 @@ ip/minab_analog.spice wires the analog blocks, and ip/minab.spice adds the trim 
 | CODE[4:0] | output | VDDD | trim code, for test |
 | PD | input | VDDD | asynchronous power-down, high to sleep, the code and DONE kept through the sleep |
 
-READY rises once the IREF copy is present and VDD is above a threshold of 2.50 V (ff_hot) to 2.85 V (ss_cold), 2.68 V at tt, and its detector has hysteresis. It falls again 0.29 to 0.37 V lower, at 2.20 to 2.49 V, or at about half the IREF at which it rose (bias bench, `signoff sim` at each corner, schematic). Its rise is delayed by about 1 µs, a 1 µA copy of IREF charging 0.6 pF, and takes about 0.3 µs, so the clamps never let go in the bias's own settling and the power-up is a smooth event for the simulator, while its fall follows the detector within nanoseconds. While READY is low the followers' cascodes cut both followers from their supply, weak clamps hold both output devices off, and the comparator's second stage is cut from VSS and held at VDD. With IREF missing or only partly present, or VDD below the threshold, neither output device then carries more than 10 µA and DONE stays low. The READY that reaches the logic is low whenever VDD is below the threshold and VDDD is present. Rising EN starts the search once READY has passed its synchroniser. If READY falls before DONE the search restarts from code 16. DONE rises 29 µs after EN when READY is already high (a whole-circuit run at tt with EN raised again after DONE, ngspice on the cal deck, extracted), and 31 to 33 µs after an EN raised during a 5 µs supply ramp (cal bench).
+READY rises once the IREF copy is present and VDD is above a threshold of 2.50 V (ff_hot) to 2.85 V (ss_cold), 2.68 V at tt, and its detector has hysteresis. It falls again 0.29 to 0.37 V lower, at 2.20 to 2.49 V, or at about half the IREF at which it rose (bias bench, `signoff sim` at each corner, schematic). Its rise is delayed by about 1 µs, a 1 µA copy of IREF charging 0.6 pF, and takes about 0.3 µs, so the clamps never let go in the bias's own settling and the power-up is a smooth event for the simulator, while its fall follows the detector's trip within nanoseconds. A dip of VDD shorter than the detector's response does not trip it, even below the falling threshold, and READY then stays high. While READY is low the followers' cascodes cut both followers from their supply, weak clamps hold both output devices off, and the comparator's second stage is cut from VSS and held at VDD. With IREF missing or only partly present, or VDD below the threshold, DONE stays low, and through a slow ramp of VDD or of IREF neither output device then carries more than 10 µA. A fast ramp fails that bound, since with IREF missing a 5 µs VDD ramp passes more than 10 µA through both output devices at ff_hot. The READY that reaches the logic is low whenever VDD is below the threshold and VDDD is present. Rising EN starts the search once READY has passed its synchroniser. VDD, REF and VIN must stay steady from EN until DONE, since the search reads the output device's current. A step of VDD inside its range during the search, such as from 3.6 to 3.0 V over 1 µs, can leave a wrong code with DONE high, and EN must then be lowered and raised again once VDD is steady. If READY falls before DONE the search restarts from code 16. DONE rises 29 µs after EN when READY is already high (a whole-circuit run at tt with EN raised again after DONE, ngspice on the cal deck, extracted), and 31 to 33 µs after an EN raised during a 5 µs supply ramp (cal bench).
 
 Once DONE is high nothing reads CMP until EN starts a new search, so the sense path rests. SENSEON, the complement of DONE up-shifted to VDD beside the code bits, opens an NMOS switch in series with M32S's drain and cuts the comparator's bias branch, tail and second stage, whose output is then held low as READY low holds it. M32S's drain falls to VSS and carries nothing, and SENSE rises to VDD through the comparison copy, whose current falls to leakage. While the path runs, the switch drops at most 9 mV at 20 µA with SENSE at REF (comparator bench, `signoff sim` at each corner, schematic). Without the rest, M32 passes its idle current near every zero crossing of the load current, so SENSE swung from rail to rail and the comparator flipped at the signal's harmonics, which is where the long transients stopped on a too small timestep. Every reading of M32 is VSSO's current with nothing taken off, since M32S returns to VSS. EN low drops DONE at once and the path runs again, and the 8-cycle wait covers SENSE's settling before the first decision of the new search.
 

@@ -102,7 +102,7 @@ Figures marked extracted or schematic, output stage extracted come from the clea
 | Trim logic setup slack | 1 MHz, 5% derate, 5 ns setup uncertainty, worst of slow and fast | 793.6 | | | ns | flow |
 | Trim logic hold slack | 1 MHz, 5% derate, 0.2 ns hold uncertainty, repaired to 0.1 ns, worst of slow and fast | 0.108 | | | ns | flow |
 
-At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the trim then ends on 405.9 µA 29.9 µs after READY returns. The READY thresholds come from the bias bench (`signoff sim` at each corner), on the schematic.
+At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the trim then ends on 405.9 µA 29.9 µs after READY returns. At ff_hot the same dip is shorter than the detector's response and leaves READY high, so the search goes on through it and can end on a wrong code with DONE high. The READY thresholds come from the bias bench (`signoff sim` at each corner), on the schematic.
 
 ## Curves
 
@@ -118,7 +118,7 @@ The loop gain is from the ac bench at each corner with the output stage extracte
 
 ## Power-up
 
-Raise EN only once VDD has reached 3.0 V. IREF may arrive before or after EN. The search waits for READY, which rises about 1 µs after the IREF copy is present and VDD is above 2.50 to 2.85 V over the corners, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 29 µs after EN when READY is already high. READY falls again 0.29 to 0.37 V below the threshold at which it rose, or at about half its IREF, within nanoseconds. While READY is low the followers of both output devices lose their supply, so through a slow ramp of VDD or of IREF neither output device carries more than 10 µA, and with IREF missing VDD draws at most 0.1 mA once settled. The READY that the logic sees stays low whenever VDD is below the threshold and VDDD is present. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds, and the current-sense path rests: the sense device's drain is switched off the comparison node and the comparator is cut, so neither draws current nor follows the signal. A READY dip after DONE leaves the code and DONE alone. EN low resets the code to 16 and DONE low at once, without a clock, and the sense path runs again for the next search.
+Raise EN only once VDD has reached 3.0 V, and hold VDD, REF and VIN steady from EN until DONE, since the search reads the output device's current. A step of VDD inside its range during the search, such as from 3.6 to 3.0 V over 1 µs, can leave a wrong code with DONE high, and EN must then be lowered and raised again once VDD is steady. IREF may arrive before or after EN. The search waits for READY, which rises about 1 µs after the IREF copy is present and VDD is above 2.50 to 2.85 V over the corners, passes a two-register synchroniser and then an 8-cycle wait, and DONE follows 29 µs after EN when READY is already high. READY falls again 0.29 to 0.37 V below the threshold at which it rose, or at about half its IREF, within nanoseconds once its detector trips, but a dip of VDD shorter than the detector's response does not trip it, even below the falling threshold. While READY is low the followers of both output devices lose their supply, so through a slow ramp of VDD or of IREF neither output device carries more than 10 µA, and with IREF missing VDD draws at most 0.1 mA once settled. With IREF missing, a 5 µs ramp of VDD passes more than 10 µA through both output devices at ff_hot. The READY that the logic sees stays low whenever VDD is below the threshold and VDDD is present. If READY falls during the search, even for less than a clock period, the search restarts from code 16. Once DONE is high the clock may stop and the code holds, and the current-sense path rests: the sense device's drain is switched off the comparison node and the comparator is cut, so neither draws current nor follows the signal. A READY dip after DONE leaves the code and DONE alone. EN low resets the code to 16 and DONE low at once, without a clock, and the sense path runs again for the next search.
 
 While READY is low the input stage's line gate ties its output to OUT and its first stage is held on its mirror diode, so the input stage is already settled, with its loop closed through the feedback resistor, when READY lets the clamps go. Both let go about 0.2 µs after READY starts to rise.
 
