@@ -102,7 +102,7 @@ Figures marked extracted or schematic, output stage extracted come from the clea
 | Trim logic setup slack | 1 MHz, 5% derate, 5 ns setup uncertainty, worst of slow and fast | 793.6 | | | ns | flow |
 | Trim logic hold slack | 1 MHz, 5% derate, 0.2 ns hold uncertainty, repaired to 0.1 ns, worst of slow and fast | 0.108 | | | ns | flow |
 
-At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the trim then ends on 405.9 µA 29.9 µs after READY returns. At ff_hot the same dip is shorter than the detector's response and leaves READY high, so the search goes on through it and can end on a wrong code with DONE high. The READY thresholds come from the bias bench (`signoff sim` at each corner), on the schematic.
+At ss_cold a 0.3 µs dip of VDD to 2.0 V during the search restarts it, and the trim then ends on 405.9 µA 29.1 µs after READY returns. At ff_hot the same dip is shorter than the detector's response and leaves READY high, so the search goes on through it and can end on a wrong code with DONE high. The READY thresholds come from the bias bench (`signoff sim` at each corner), on the schematic.
 
 ## Curves
 
