@@ -233,7 +233,7 @@ The same work met further design failures, each in a note: the comparator's hold
 Fourth round
 ------------
 
-Cases Q1 to Q10 come from the fourth round of the MINAB plan review, which read the plan's sense path after the trim and its benches that reach their state against the circuit, after the sign-off of the rows where a chip sees them had become slow and brittle. Figures marked extracted come from ``signoff run signoff/minab.toml`` in the clean-clone CI run named in the README, with the output stage extracted from its layout and the other blocks from their schematics, and figures of single benches from ``signoff sim`` as named. No limit was eased.
+Cases Q1 to Q10 come from the fourth round of the MINAB plan review, which read the plan's sense path after the trim and its benches that reach their state against the circuit, after the sign-off of the rows where a chip sees them had become slow and brittle. Case Q11 comes from a run of the whole circuit at commit 5f1a4ec outside its benches' conditions. Figures marked extracted come from ``signoff run signoff/minab.toml`` in the clean-clone CI run named in the README, with the output stage extracted from its layout and the other blocks from their schematics, and figures of single benches from ``signoff sim`` as named. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -294,5 +294,10 @@ Cases Q1 to Q10 come from the fourth round of the MINAB plan review, which read 
      - each change of the circuit risked a failed CI run, and a mismatch record lost samples
      - The five samples, rerun on the circuit of commit 9852be8 from their decks with every node saved, stopped at READY's detector: SUPPLYLOW fell at up to 16 V/us and READYNOR rose on nodes of 5 fF, or one step spanned that onset, while REF moved less than 0.1 uV. SUPPLYLOW and READYNOR have 0.15 pF each, READY rises about 1 us after the detector through a 1 uA IREF copy into 0.6 pF, and the supply hysteresis follows the delay (see the note on READY's detector at power-up). A second stop, at ff_cold in about one sample in a hundred near VDD 0.4 V, is the whole circuit waking inside one 0.5 us step. Four changes of the circuit and one of the bench moved it to other samples without removing it, so the 5 us supply ramps have corners 0.25 us apart up to 0.3 of their end (see the note on the supply's wake).
      - ``make mismatch`` at commit ef30bb2 ran all 100 samples at ss_cold and at ff_cold through, the five named ones among them, with calibrated I_Q of 385.2 to 426.4 uA (sigma 1.85%) and 388.1 to 431.0 uA (sigma 1.97%) on codes 8 to 17 and 10 to 20, recorded in doc/mismatch.rst. Rerun with the deck's end moved from 40 to 45 us, which changes its step sequence, all 100 samples ran the whole deck through at ff_cold on the same codes, and all 100 ran through READY's rise at ss_cold (ngspice on the decks of that record). The partial-bias, supply-move, cal and dip decks run at a 0.5 us largest step, and the clean-clone CI run of commit ef30bb2 passed all 29 items of its specification check, the stretch row psrr_vss missed as listed in signoff/pending, and caught the five planted faults, in 25.1 minutes.
+   * - Q11
+     - A VDD step within range during the search, a dip the detector misses, or a 5 us ramp without IREF at ff_hot.
+     - wrong code with DONE high, or over 10 uA
+     - None, stated as conditions of use.
+     - no bench
 
 The same work met further design failures, each in a note: the sense path running after the trim, the Newton operating point of the small-signal benches and of the ac bench with the sense path at rest, the truncation tolerance under the co-simulation, the unbiased supply current printed in mA, the swing run in clipping, and READY's detector at power-up, whose regenerative trip on 5 fF nodes stopped the supply-fall run at tt and cal runs at ff_cold once the sense path rested. That detector now has 0.15 pF on SUPPLYLOW and READYNOR and a rise of READY delayed by about 1 us through a bias current into a capacitor, with the supply hysteresis taken after the delay, and the supply-move, partial-bias, cal and dip decks run at a 0.5 us largest step. The supply's wake at ff_cold has its own note, and the 100-sample mismatch records are in doc/mismatch.rst.
